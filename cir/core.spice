@@ -1,0 +1,33 @@
+* nmos cross-coupled core, drains on the primary, gates from the secondary
+.subckt core vss vref itail en drainp drainn gatep gaten vgate
+
+* cross-coupled pair, each gate from the secondary end in phase with the other drain
+* 40/0.15 gives gm about 15 mS at 1.55 mA, loop gain above 3 at code 31
+xpairp drainp gaten source vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpairn drainn gatep source vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* enable in series with the tail, so the filter stays charged while disabled
+* 100/0.15 drops about 20 mV at 3.1 mA
+xenable source en tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+
+* tail mirror, 1:31 from itail, 3 um fingers at l 0.5 for matching and output resistance
+xdiode itail itail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xtail tail filtered vss vss sky130_fd_pr__nfet_01v8 w=186 l=0.5 nf=62 ad=26.97 as=27.84 pd=204 ps=210.6
+
+* tail gate filter, 220 kohm and 7.4 pF put the corner near 100 kHz
+xfilter itail filtered vss sky130_fd_pr__res_high_po w=0.35 l=236
+xhold1 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhold2 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhold3 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhold4 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* gate bias from vref, 1.1 V at about 10 uA
+xbiastop vref vgate vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xbiasbottom vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=117.5
+xgatedecap1 vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgatedecap2 vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* primary capacitance, sets the second peak near three times the carrier
+xprimaryp drainp vss sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
+xprimaryn drainn vss sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
+.ends core

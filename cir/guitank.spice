@@ -1,0 +1,10 @@
+* guitank top level: five blocks, the lumped transformer and the estimated wires
+.subckt guitank vdd vss vref en code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 itest outp outn
+xbias vdd vss trim0 trim1 trim2 trim3 itest ireg itail bias
+xregulator vdd vss vref ireg vtank regulator
+xcore vss vref itail en drainp drainn gatep gaten vgate core
+xbank vss vtank vref gatep gaten code0 code1 code2 code3 code4 bank
+xbuffer vtank vss gatep gaten outp outn buffer
+xtransformer drainp drainn vtank gatep gaten vgate transformer
+xwires vss drainp drainn gatep gaten vtank outp outn wires
+.ends guitank

@@ -1,0 +1,158 @@
+"""Waveform measurements of the Guitank benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale.
+
+    The first column is the scale (time or frequency), then one column for
+    every real vector, in the order of names.  A missing file, a short or
+    non-numeric row, or a NaN raises MeasurementError.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if lines and not _is_number(lines[0][0]):
+        lines = lines[1:]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path} holds no data")
+    width = len(names) + 1
+    rows = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != width:
+            raise MeasurementError(f"{path} row {number} has {len(fields)} fields, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path} row {number} is not numeric") from error
+    data = np.asarray(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    columns = {"scale": data[:, 0]}
+    for index, name in enumerate(names, 1):
+        columns[name] = data[:, index]
+    return columns
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _window(time, signal, start, stop):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase")
+    if not start < stop:
+        raise MeasurementError("window start must lie before its stop")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("window lies outside the waveform")
+    keep = (time >= start) & (time <= stop)
+    return time[keep], signal[keep]
+
+
+def rising_crossings(time, signal, start, stop, level=0.0):
+    """Interpolated times at which signal rises through level inside the window."""
+    time, signal = _window(time, signal, start, stop)
+    above = signal >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, signal, start, stop, minimum_cycles=200):
+    """Mean frequency over the whole cycles between the first and last rising crossing."""
+    crossings = rising_crossings(time, signal, start, stop)
+    cycles = len(crossings) - 1
+    if cycles < minimum_cycles:
+        raise MeasurementError(f"only {max(cycles, 0)} cycles in the window, {minimum_cycles} needed")
+    return cycles / (crossings[-1] - crossings[0])
+
+
+def cycle_swings(time, signal, start, stop):
+    """Peak-to-peak of every whole cycle in the window, with the cycle start times."""
+    crossings = rising_crossings(time, signal, start, stop)
+    if len(crossings) < 2:
+        raise MeasurementError("no whole cycle in the window")
+    time, signal = _window(time, signal, start, stop)
+    swings = []
+    for begin, end in zip(crossings[:-1], crossings[1:]):
+        inside = signal[(time >= begin) & (time <= end)]
+        swings.append(inside.max() - inside.min() if inside.size else 0.0)
+    return crossings[:-1], np.asarray(swings)
+
+
+def swing(time, signal, start, stop):
+    """Smallest peak-to-peak of the whole cycles in the window."""
+    _, swings = cycle_swings(time, signal, start, stop)
+    return float(swings.min())
+
+
+def settling_time(time, signal, start, stop, threshold):
+    """Time from start until every following cycle reaches threshold peak to peak."""
+    begins, swings = cycle_swings(time, signal, start, stop)
+    short = np.nonzero(swings < threshold)[0]
+    if short.size == 0:
+        return float(begins[0] - start)
+    last = short[-1]
+    if last + 1 >= len(begins):
+        raise MeasurementError("the swing never holds above the threshold in the window")
+    return float(begins[last + 1] - start)
+
+
+def mean(time, signal, start, stop):
+    """Time average by the trapezoid rule inside the window."""
+    time, signal = _window(time, signal, start, stop)
+    if time.size < 2:
+        raise MeasurementError("window holds fewer than two points")
+    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
+
+
+def stress(voltages, devices):
+    """Largest voltage between any two terminals of any device, over the whole run.
+
+    voltages maps a node name to its waveform ("0" and "vss" are ground);
+    devices maps a device name to its terminal nodes.  Returns the value,
+    the device and the terminal pair.
+    """
+    if not devices:
+        raise MeasurementError("no device to check")
+    worst = (-math.inf, None, None)
+    for device, nodes in devices.items():
+        waves = []
+        for node in nodes:
+            if node in ("0", "vss"):
+                waves.append(None)
+            elif node in voltages:
+                waves.append(np.asarray(voltages[node], dtype=float))
+            else:
+                raise MeasurementError(f"no waveform for node {node} of {device}")
+        for first in range(len(nodes)):
+            for second in range(first + 1, len(nodes)):
+                a, b = waves[first], waves[second]
+                if a is None and b is None:
+                    continue
+                difference = np.abs((a if a is not None else 0.0) - (b if b is not None else 0.0))
+                value = float(np.max(difference))
+                if not math.isfinite(value):
+                    raise MeasurementError(f"waveform of {device} is not finite")
+                if value > worst[0]:
+                    worst = (value, device, (nodes[first], nodes[second]))
+    return worst

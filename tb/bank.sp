@@ -1,0 +1,106 @@
+guitank bank capacitance and tank centring
+.include cir/bank.spice
+.include cir/core.spice
+.include cir/buffer.spice
+.include cir/guitank.spice
+.include cir/transformer.spice
+.include cir/wires.spice
+.include tb/divider.spice
+
+.param code=0
+
+* bank alone, driven differentially at 2.44 GHz about the gate bias
+vtank vtank 0 1.2
+vreference reference 0 {vref}
+rreference reference vref 100
+vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vdrivep drivep 0 dc 1.1 ac 0.5
+vdriven driven 0 dc 1.1 ac 0.5 180
+rdrivep drivep tankp 1m
+rdriven driven tankn 1m
+xbank 0 vtank vref tankp tankn code0 code1 code2 code3 code4 bank
+
+* the tank as the oscillator loads it, core biased at balance from a bench tail current
+itail 0 itail 100u
+ven en 0 {vdd}
+xcore 0 vref itail en drainp drainn gatep gaten vgate core
+xtankbank 0 vtank vref gatep gaten code0 code1 code2 code3 code4 bank
+xbuffer vtank 0 gatep gaten outp outn buffer
+xtransformer drainp drainn vtank gatep gaten vgate transformer
+xwires 0 drainp drainn gatep gaten vtank outp outn wires
+vdivider divider_supply 0 1.2
+xdivider divider_supply 0 outp outn divider_input
+iprobe drainp drainn dc 0 ac 1
+
+.control
+set wr_singlescale
+let codes = vector(32)
+let cdiff = vector(32)
+let fpeak = vector(32)
+let omega = 2*pi*2.44e9
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  ac lin 1 2.44e9 2.44e9
+  let y = -i(vdrivep)/(v(tankp)-v(tankn))
+  let cdiff[k] = imag(y[0])/omega
+  ac lin 1201 2.0e9 3.2e9
+  let z = mag(v(drainp)-v(drainn))
+  let zmax = vecmax(z)
+  let index = 1
+  let n = length(z) - 1
+  let top = 1
+  while index < n
+    if z[index] = zmax
+      let top = index
+    end
+    let index = index + 1
+  end
+  let left = z[top-1]
+  let middle = z[top]
+  let right = z[top+1]
+  let offset = 0.5*(left - right)/(left - 2*middle + right)
+  let fpeak[k] = real(frequency[top]) + offset*1e6
+  let k = k + 1
+end
+
+let steps = vector(31)
+let k = 0
+while k < 31
+  let steps[k] = cdiff[k+1] - cdiff[k]
+  let k = k + 1
+end
+let min_step_ff = vecmin(steps)*1e15
+let max_step_ff = vecmax(steps)*1e15
+let c_code0_ff = cdiff[0]*1e15
+let c_code31_ff = cdiff[31]*1e15
+let f_code0_mhz = real(fpeak[0])/1e6
+let f_code16_mhz = real(fpeak[16])/1e6
+let f_code31_mhz = real(fpeak[31])/1e6
+
+* small-signal step at the code pair that brackets 2.44 GHz
+let step_2440_mhz = 0
+let k = 0
+while k < 31
+  if fpeak[k] >= 2.44e9
+    if fpeak[k+1] < 2.44e9
+      let step_2440_mhz = (fpeak[k] - fpeak[k+1])/1e6
+    end
+  end
+  let k = k + 1
+end
+if step_2440_mhz = 0
+  echo "error: no code pair brackets 2.44 GHz"
+  quit 1
+end
+let top_margin_mhz = f_code0_mhz - 2440 - step_2440_mhz - 10
+let bottom_margin_mhz = 2440 - step_2440_mhz - 10 - f_code31_mhz
+print min_step_ff max_step_ff c_code0_ff c_code31_ff
+print f_code0_mhz f_code16_mhz f_code31_mhz step_2440_mhz top_margin_mhz bottom_margin_mhz
+.endc
+.end

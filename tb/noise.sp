@@ -1,0 +1,69 @@
+guitank phase noise estimate from .noise and leeson's equation
+.include cir/bank.spice
+.include cir/core.spice
+.include cir/buffer.spice
+.include cir/transformer.spice
+.include cir/wires.spice
+.include tb/divider.spice
+
+* the tank at code 16 with the core biased at balance from a bench tail current
+.param enable=0
+vtank vtank 0 1.2
+vreference reference 0 {vref}
+rreference reference vref 100
+vcode4 code4 0 {vdd}
+vcodelow codelow 0 0
+itail 0 itail 100u
+ven en 0 {enable*vdd}
+xcore 0 vref itail en drainp drainn gatep gaten vgate core
+xbank 0 vtank vref gatep gaten codelow codelow codelow codelow code4 bank
+xbuffer vtank 0 gatep gaten outp outn buffer
+xtransformer drainp drainn vtank gatep gaten vgate transformer
+xwires 0 drainp drainn gatep gaten vtank outp outn wires
+vdivider divider_supply 0 1.2
+xdivider divider_supply 0 outp outn divider_input
+iprobe drainp drainn dc 0 ac 1
+
+* bench thermometer for the thermal noise floor
+bthermometer kelvin 0 v=temper+273.15
+
+.control
+* loaded tank with the core off: resonance, parallel resistance and q
+ac lin 2401 2.0e9 3.2e9
+let z = mag(v(drainp)-v(drainn))
+let r_tank = vecmax(z)
+let index = 0
+let top = 0
+while index < length(z)
+  if z[index] = r_tank
+    let top = index
+  end
+  let index = index + 1
+end
+let f0 = real(frequency[top])
+meas ac f_low when z=r_tank/sqrt(2) rise=1
+meas ac f_high when z=r_tank/sqrt(2) fall=last
+let q_tank = f0/(f_high - f_low)
+
+* excess noise factor at the carrier with the core biased, against the winding losses alone
+alterparam enable=1
+reset
+op
+let i_tail = @m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+let kelvin = v(kelvin)
+let f_start = f0 - 1e6
+let f_stop = f0 + 1e6
+noise v(drainp,drainn) iprobe lin 3 $&f_start $&f_stop 1
+let total = onoise_spectrum[1]^2
+let tank = onoise_r.xtransformer.rprimaryp[1]^2 + onoise_r.xtransformer.rprimaryn[1]^2 + onoise_r.xtransformer.rsecondaryp[1]^2 + onoise_r.xtransformer.rsecondaryn[1]^2
+let excess_factor = total/tank
+
+* leeson's equation, drain amplitude from the current-limited core
+let amplitude = 2/pi*i_tail*r_tank
+let p_tank = amplitude^2/(2*r_tank)
+let offset = 1e6
+let boltzmann = 1.380649e-23
+let pn_1mhz_dbc = 10*log10(2*excess_factor*boltzmann*kelvin/p_tank*(1 + (f0/(2*q_tank*offset))^2))
+print r_tank q_tank excess_factor p_tank pn_1mhz_dbc
+.endc
+.end
