@@ -1,19 +1,18 @@
-* 5-bit binary mim bank on the secondary, code 0 is the highest frequency
 .subckt bank vss vtank vref tankp tankn code0 code1 code2 code3 code4
 
-* fixed capacitance, centres code 16 near 2.44 GHz
-xfixedp1 tankp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* fixed capacitance
+xfixedp1 tankp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ two 1.5 pF plates and one trim plate centre code 16 near 2.44 GHz
 xfixedn1 tankn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xfixedp2 tankp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xfixedn2 tankn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xfixedp3 tankp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xfixedn3 tankn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xfixedp3 tankp vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xfixedn3 tankn vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 
 * bit 0, 1 unit a side
-xunitp0_0 tankp bitp0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 5.2 um square, about 57 fF, one instance a unit
+xunitp0_0 tankp bitp0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 57 fF, about 11 MHz a step with its switch
 xunitn0_0 tankn bitn0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xswitch0 bitp0 gate0 bitn0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xoffp0 bitp0 offbias0 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xswitch0 bitp0 gate0 bitn0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 12 um a unit, about 65 ohm on, q near 35 at the lsb
+xoffp0 bitp0 offbias0 vss sky130_fd_pr__res_high_po w=0.35 l=53  $ 50 kohm, far above the unit's 1.1 kohm reactance
 xoffn0 bitn0 offbias0 vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 * bit 1, 2 units a side
@@ -96,8 +95,9 @@ xswitch4 bitp4 gate4 bitn4 vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=27.
 xoffp4 bitp4 offbias4 vss sky130_fd_pr__res_high_po w=0.35 l=53
 xoffn4 bitn4 offbias4 vss sky130_fd_pr__res_high_po w=0.35 l=53
 
-* switch gate drivers on vtank, off-state bias drivers on vref
-xgaten0a codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* switch gate drivers on vtank
+* the off-state bias drivers run from vref, so the junctions of an open switch never see vtank ripple
+xgaten0a codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size, the gates only hold a static level
 xgatep0a codeb0 code0 vtank vtank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgaten0b gate0 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgatep0b gate0 codeb0 vtank vtank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -8,7 +8,11 @@ xpairn drainn gatep source vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 a
 
 * enable in series with the tail, so the filter stays charged while disabled
 * 100/0.15 drops about 20 mV at 3.1 mA
-xenable source en tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xenable source enable_gate tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+
+* enable edge slowed to about 20 ns, so the regulator sees a ramp and not a 3 mA step
+xenable_r en enable_gate vss sky130_fd_pr__res_high_po w=0.35 l=53
+xenable_c enable_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * tail mirror, 1:31 from itail, 3 um fingers at l 0.5 for matching and output resistance
 xdiode itail itail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16

@@ -156,3 +156,47 @@ def stress(voltages, devices):
                 if value > worst[0]:
                     worst = (value, device, (nodes[first], nodes[second]))
     return worst
+
+
+def read_raw(path):
+    """Read a binary ngspice rawfile of real vectors: names, kinds and a 2-D array (point, vector)."""
+    try:
+        blob = open(path, "rb").read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path} is not a binary rawfile")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names, kinds = [], []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1])
+                kinds.append(parts[2])
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise MeasurementError(f"{path} holds complex data")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{path} has no variable or point count") from error
+    if count != len(names):
+        raise MeasurementError(f"{path} lists {len(names)} of {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if data.size != count * points:
+        raise MeasurementError(f"{path} holds {data.size} values, expected {count * points}")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return names, kinds, data

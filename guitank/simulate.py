@@ -19,9 +19,9 @@ TOP_LEVEL = ["cir/guitank.spice", "cir/transformer.spice", "cir/wires.spice",
 
 # nodes of the core and bank devices, for the stress measurement
 CORE_DEVICES = {
+    "xcore.xenable": ("xcore.source", "xcore.enable_gate", "xcore.tail", "0"),
     "xcore.xpairp": ("drainp", "gaten", "xcore.source", "0"),
     "xcore.xpairn": ("drainn", "gatep", "xcore.source", "0"),
-    "xcore.xenable": ("xcore.source", "en", "xcore.tail", "0"),
     "xcore.xtail": ("xcore.tail", "xcore.filtered", "0", "0"),
     "xcore.xdiode": ("itail", "itail", "0", "0"),
 }
@@ -72,10 +72,22 @@ def run(directory, name, text):
     return output
 
 
-def whole_circuit(header, netlist, parameters, control):
+def whole_circuit(header, netlist, parameters, control, extra=()):
     """Deck of the whole circuit in its fixture, with .param lines and a control block."""
     lines = ["guitank whole circuit", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in TOP_LEVEL]
     lines += [f".param {key}={value}" for key, value in parameters.items()]
+    lines += list(extra)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def integer_parameter(name):
+    """A row parameter that must be a whole number, such as the bank code."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        raise SimulationError(f"parameter {name} is not set")
+    value = float(text)
+    if value != int(value):
+        raise SimulationError(f"parameter {name} = {text} is not a whole number")
+    return int(value)

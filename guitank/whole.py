@@ -1,10 +1,34 @@
-"""Whole-circuit transients: power-up, enable and the measurements on them."""
+"""Whole-circuit transients: power-up, enable and the measurements on them.
+
+A run has two parts that follow each other in time.  The power-up part ramps
+the supply with the core disabled and runs until the bias and the regulator
+have settled, with a coarse time step because nothing oscillates.  The
+oscillation part starts from the node voltages where the power-up part ended
+(given as nodesets to its operating point) and enables the core with a time
+step fine enough for the carrier.
+"""
+
+import sys
+
+import numpy as np
 
 from guitank import measure, simulate
 
-STEP = 5e-12
+POWER_UP = 3e-6
+POWER_UP_STEP = 1e-9
+STEP = 10e-12
 KICK = 2e-3
+KICK_DELAY = 15e-9
 THRESHOLD = 0.4
+SETTLED_VOLTS = 2e-3
+
+SEQUENCES = {
+    # enable, disable and enable again
+    "function": {"ten1": 5e-9, "tdis": 125e-9, "ten2": 155e-9, "tstop": 310e-9},
+    # one enable
+    "settled": {"ten1": 5e-9, "tdis": 1e-6, "ten2": 1.1e-6, "tstop": 160e-9},
+}
+
 STRESS_NODES = sorted({node for nodes in simulate.CORE_DEVICES.values() for node in nodes if node != "0"})
 
 # ports of the top level keep the fixture's names, inner nets carry the instance name
@@ -14,54 +38,103 @@ TOP_PORTS = {"vdd", "vref", "en", "itest", "outp", "outn"}
 def vector(node):
     return f"v({node})" if node in TOP_PORTS else f"v(xguitank.{node})"
 
-SEQUENCES = {
-    # power-up, enable, disable and enable again
-    "function": {"tramp": 200e-9, "ten1": 500e-9, "tdis": 650e-9, "ten2": 750e-9, "tstop": 950e-9},
-    # power-up and one enable
-    "settled": {"tramp": 200e-9, "ten1": 500e-9, "tdis": 1.5e-6, "ten2": 1.6e-6, "tstop": 660e-9},
-}
+
+def raw_name(node):
+    return node if node in TOP_PORTS else f"xguitank.{node}"
 
 
-def parameters(sequence, vsupply, code, trim, ripple=0.0, fripple=1e6):
-    timing = SEQUENCES[sequence]
+def parameters(held, vsupply, code, trim, timing, ripple=0.0, fripple=1e6):
     values = {
-        "vsupply": vsupply, "code": code, "trim": trim, "ripple": ripple, "fripple": fripple,
-        "tramp": timing["tramp"], "ten1": timing["ten1"], "tdis": timing["tdis"], "ten2": timing["ten2"],
-        "tkick1": timing["ten1"] + 200e-12, "tkick2": timing["ten2"] + 200e-12, "kick": KICK,
+        "held": held, "vsupply": vsupply, "code": code, "trim": trim, "ripple": ripple, "fripple": fripple,
+        "tramp": 200e-9, "ten1": timing["ten1"], "tdis": timing["tdis"], "ten2": timing["ten2"],
+        "tkick1": timing["ten1"] + KICK_DELAY, "tkick2": timing["ten2"] + KICK_DELAY, "kick": KICK,
     }
     return {key: f"{value:.6g}" for key, value in values.items()}
 
 
-def control(sequence, data):
-    stop = SEQUENCES[sequence]["tstop"]
+def power_up(env, directory, name, vsupply, code, trim):
+    """Supply ramp with the core disabled; returns the end state and the stress waves."""
+    timing = {"ten1": 2 * POWER_UP, "tdis": 3 * POWER_UP, "ten2": 4 * POWER_UP}
+    raw = f"{name}_power_up.raw"
+    control = ["set filetype=binary", f"tran {POWER_UP_STEP:g} {POWER_UP:g} 0 {POWER_UP_STEP:g}", f"write {raw}"]
+    deck = simulate.whole_circuit(env["header"], env["netlist"],
+                                  parameters(0, vsupply, code, trim, timing), control)
+    simulate.run(directory, f"{name}_power_up", deck)
+    names, kinds, data = measure.read_raw(directory / raw)
+    index = {variable: column for column, variable in enumerate(names)}
+    # device-internal nodes (names with #) are left to the operating point
+    state = {variable[2:-1]: data[-1, column] for variable, column in index.items()
+             if kinds[column] == "voltage" and variable.startswith("v(") and "#" not in variable}
+    time = data[:, index["time"]]
+    waves = {"time": time}
+    for node in STRESS_NODES:
+        key = f"v({raw_name(node)})"
+        if key not in index:
+            raise measure.MeasurementError(f"power-up run has no node {key}")
+        waves[node] = data[:, index[key]]
+    vtank = data[:, index["v(xguitank.vtank)"]]
+    late = time >= time[-1] - 200e-9
+    drift = float(vtank[late].max() - vtank[late].min())
+    return state, waves, drift
+
+
+def nodesets(state):
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items())]
+
+
+PASS = "@m.xguitank.xregulator.xpass.msky130_fd_pr__pfet_01v8"
+PROBES = {"headroom": (f"{PASS}[vds] {PASS}[vdsat]", f"abs({PASS}[vds]) - abs({PASS}[vdsat])")}
+
+
+def oscillate(env, directory, name, sequence, vsupply, code, trim, state, ripple=0.0, fripple=1e6, probes=()):
+    """Enable sequence from the settled state; returns the waveforms by name."""
+    timing = SEQUENCES[sequence]
+    data = f"{name}.txt"
     nodes = " ".join(vector(node) for node in STRESS_NODES)
-    return [
+    saved = " ".join(PROBES[probe][0] for probe in probes)
+    control = [
         "set numdgt=7",
-        f"save v(outp) v(outn) i(vsupply) i(vreference) v(vdd) v(xguitank.vtank) {nodes}",
-        f"tran {STEP:g} {stop:g}",
+        f"save v(outp) v(outn) i(vsupply) i(vreference) v(xguitank.vtank) {nodes} {saved}",
+        f"tran {STEP:g} {timing['tstop']:g} 0 {STEP:g}",
         "let out = v(outp)-v(outn)",
         "let isupply = -i(vsupply)",
         "let ireference = -i(vreference)",
-        f"wrdata {data} out isupply ireference v(vdd) v(xguitank.vtank) {nodes}",
+        *[f"let {probe} = {PROBES[probe][1]}" for probe in probes],
+        f"wrdata {data} out isupply ireference v(xguitank.vtank) {nodes} {' '.join(probes)}",
     ]
-
-
-def run(env, directory, name, sequence, vsupply, code, trim, ripple=0.0, fripple=1e6):
-    """Simulate one sequence and return its waveforms by name."""
-    data = f"{name}.txt"
     deck = simulate.whole_circuit(env["header"], env["netlist"],
-                                  parameters(sequence, vsupply, code, trim, ripple, fripple),
-                                  control(sequence, data))
+                                  parameters(1, vsupply, code, trim, timing, ripple, fripple), control,
+                                  extra=nodesets(state))
     simulate.run(directory, name, deck)
-    names = ["out", "isupply", "ireference", "vdd", "vtank"] + STRESS_NODES
+    names = ["out", "isupply", "ireference", "vtank"] + STRESS_NODES + list(probes)
     columns = measure.read_columns(directory / data, names)
     columns["time"] = columns.pop("scale")
+    start = columns["vtank"][0]
+    if abs(start - state["xguitank.vtank"]) > SETTLED_VOLTS:
+        raise measure.MeasurementError(
+            f"{name} starts at vtank {start:.4f} V, not the {state['xguitank.vtank']:.4f} V of its power-up")
     return columns
 
 
-def core_stress(waves):
-    voltages = {node: waves[node] for node in STRESS_NODES}
-    return measure.stress(voltages, simulate.CORE_DEVICES)
+def run(env, directory, name, sequence, vsupply, code, trim, ripple=0.0, fripple=1e6, probes=()):
+    """Power-up, then the enable sequence; returns both parts' waveforms."""
+    state, first, drift = power_up(env, directory, name, vsupply, code, trim)
+    if drift > SETTLED_VOLTS:
+        raise measure.MeasurementError(f"vtank still moves {drift * 1e3:.1f} mV at the end of power-up")
+    print(f"{name}: power-up ends at vtank {state['xguitank.vtank']:.4f} V, "
+          f"drift {drift * 1e3:.2f} mV in its last 200 ns", file=sys.stderr)
+    second = oscillate(env, directory, name, sequence, vsupply, code, trim, state, ripple, fripple, probes)
+    return first, second
+
+
+def core_stress(*parts):
+    """Worst terminal pair over every part of a run."""
+    worst = (-np.inf, None, None)
+    for waves in parts:
+        result = measure.stress({node: waves[node] for node in STRESS_NODES}, simulate.CORE_DEVICES)
+        if result[0] > worst[0]:
+            worst = result
+    return worst
 
 
 def oscillation(waves, start, stop, vsupply, vref):

@@ -2,7 +2,6 @@ guitank bank capacitance and tank centring
 .include cir/bank.spice
 .include cir/core.spice
 .include cir/buffer.spice
-.include cir/guitank.spice
 .include cir/transformer.spice
 .include cir/wires.spice
 .include tb/divider.spice
@@ -37,8 +36,8 @@ xdivider divider_supply 0 outp outn divider_input
 iprobe drainp drainn dc 0 ac 1
 
 .control
-set wr_singlescale
-let codes = vector(32)
+* accumulators live in the const plot, which every analysis can see
+setplot const
 let cdiff = vector(32)
 let fpeak = vector(32)
 let omega = 2*pi*2.44e9
@@ -48,24 +47,12 @@ while k < 32
   reset
   ac lin 1 2.44e9 2.44e9
   let y = -i(vdrivep)/(v(tankp)-v(tankn))
-  let cdiff[k] = imag(y[0])/omega
+  let cdiff[k] = imag(y)/omega
   ac lin 1201 2.0e9 3.2e9
   let z = mag(v(drainp)-v(drainn))
-  let zmax = vecmax(z)
-  let index = 1
-  let n = length(z) - 1
-  let top = 1
-  while index < n
-    if z[index] = zmax
-      let top = index
-    end
-    let index = index + 1
-  end
-  let left = z[top-1]
-  let middle = z[top]
-  let right = z[top+1]
-  let offset = 0.5*(left - right)/(left - 2*middle + right)
-  let fpeak[k] = real(frequency[top]) + offset*1e6
+  let slope = deriv(z)
+  meas ac fmax when slope=0 fall=1
+  let fpeak[k] = fmax
   let k = k + 1
 end
 

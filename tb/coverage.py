@@ -17,7 +17,7 @@ def main():
     timing = whole.SEQUENCES["settled"]
 
     def frequency(code):
-        waves = whole.run(env, directory, f"coverage_{code}", "settled", env["vdd"], code, trim)
+        _, waves = whole.run(env, directory, f"coverage_{code}", "settled", env["vdd"], code, trim)
         value = whole.oscillation(waves, timing["ten1"] + 60e-9, timing["tstop"], env["vdd"], env["vref"])["frequency"]
         print(f"corner {env['corner']}, code {code}: {value / 1e6:.3f} MHz", file=sys.stderr)
         return value

@@ -1,6 +1,5 @@
 """Whole circuit from power-up: trim, ramp, enable, disable, enable."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,19 +10,19 @@ from guitank import reference, simulate, whole  # noqa: E402
 
 def main():
     env = simulate.environment()
-    code = int(os.environ["SIGNOFF_CODE"])
+    code = simulate.integer_parameter("code")
     directory = env["directory"]
 
     trim, untrimmed = reference.trim_reference(env, directory)
     print(f"corner {env['corner']}, {env['vdd']} V, {env['temperature']} C, code {code}, "
           f"trim {trim} from {untrimmed:.2f} uA", file=sys.stderr)
 
-    waves = whole.run(env, directory, "function", "function", env["vdd"], code, trim)
+    power_up, waves = whole.run(env, directory, "function", "function", env["vdd"], code, trim)
     timing = whole.SEQUENCES["function"]
     steady = whole.oscillation(waves, timing["ten2"] + 60e-9, timing["tstop"], env["vdd"], env["vref"])
     first = whole.swing_time(waves, timing["ten1"], timing["tdis"])
     second = whole.swing_time(waves, timing["ten2"], timing["tstop"])
-    stress, device, terminals = whole.core_stress(waves)
+    stress, device, terminals = whole.core_stress(power_up, waves)
     print(f"vtank {steady['vtank']:.4f} V, swing time {first * 1e9:.2f} and {second * 1e9:.2f} ns, "
           f"stress on {device} {terminals[0]}-{terminals[1]}", file=sys.stderr)
 

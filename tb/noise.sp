@@ -32,15 +32,8 @@ bthermometer kelvin 0 v=temper+273.15
 ac lin 2401 2.0e9 3.2e9
 let z = mag(v(drainp)-v(drainn))
 let r_tank = vecmax(z)
-let index = 0
-let top = 0
-while index < length(z)
-  if z[index] = r_tank
-    let top = index
-  end
-  let index = index + 1
-end
-let f0 = real(frequency[top])
+let slope = deriv(z)
+meas ac f0 when slope=0 fall=1
 meas ac f_low when z=r_tank/sqrt(2) rise=1
 meas ac f_high when z=r_tank/sqrt(2) fall=last
 let q_tank = f0/(f_high - f_low)

@@ -1,6 +1,5 @@
 """Settled runs at both supply ends, fixed code, after reference trim."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ SUPPLIES = (1.62, 1.98)
 
 def main():
     env = simulate.environment()
-    code = int(os.environ["SIGNOFF_CODE"])
+    code = simulate.integer_parameter("code")
     directory = env["directory"]
 
     trim, untrimmed = reference.trim_reference(env, directory)
@@ -23,14 +22,17 @@ def main():
     frequencies = {}
     for vsupply in SUPPLIES:
         name = f"pushing_{vsupply:.2f}".replace(".", "p")
-        waves = whole.run(env, directory, name, "settled", vsupply, code, trim)
+        probes = ("headroom",) if vsupply == SUPPLIES[0] else ()
+        _, waves = whole.run(env, directory, name, "settled", vsupply, code, trim, probes=probes)
         steady = whole.oscillation(waves, start, stop, vsupply, env["vref"])
         frequencies[vsupply] = steady["frequency"]
+        if probes:
+            headroom = float(waves["headroom"][(waves["time"] >= start) & (waves["time"] <= stop)].min())
         print(f"corner {env['corner']}, {env['temperature']} C, {vsupply} V, code {code}, trim {trim}: "
               f"{steady['frequency'] / 1e6:.4f} MHz, vtank {steady['vtank']:.5f} V", file=sys.stderr)
 
-    headroom = reference.pass_headroom(env, directory, SUPPLIES[0], trim)
-    print(f"pass device vsd - vdsat at {SUPPLIES[0]} V: {headroom * 1e3:.1f} mV", file=sys.stderr)
+    print(f"pass device vsd - vdsat at {SUPPLIES[0]} V, least while oscillating: {headroom * 1e3:.1f} mV",
+          file=sys.stderr)
 
     delta = abs(frequencies[SUPPLIES[1]] - frequencies[SUPPLIES[0]])
     print(f"delta_f_mhz = {delta / 1e6:.4f}")

@@ -1,8 +1,9 @@
 * whole-circuit fixture
-* parameters: vsupply tramp ripple fripple code trim ten1 tdis ten2 tkick1 tkick2 kick
+* parameters: held vsupply tramp ripple fripple code trim ten1 tdis ten2 tkick1 tkick2 kick
+* held = 1 starts every source at its final level, for a run that continues a settled power-up
 
 * dirty rail through the package and board impedance
-vsupply rail 0 pwl(0 0 {tramp} {vsupply})
+vsupply rail 0 pwl(0 {held*vsupply} {tramp} {vsupply})
 vripple rail_ripple rail dc 0 sin(0 {ripple} {fripple})
 lsupply rail_ripple vdd_bond 1n
 rsupply vdd_bond vdd 0.3
@@ -17,20 +18,20 @@ vdivider divider_supply 0 1.2
 * logic inputs at vdd level with 100 ps edges through 1 kohm
 venable enable 0 pwl(0 0 {ten1} 0 {ten1+100p} {vsupply} {tdis} {vsupply} {tdis+100p} 0 {ten2} 0 {ten2+100p} {vsupply})
 renable enable en 1k
-vcode0 code_level0 0 pwl(0 0 {tramp} {vsupply*(floor(code/1)-2*floor(code/2))})
-vcode1 code_level1 0 pwl(0 0 {tramp} {vsupply*(floor(code/2)-2*floor(code/4))})
-vcode2 code_level2 0 pwl(0 0 {tramp} {vsupply*(floor(code/4)-2*floor(code/8))})
-vcode3 code_level3 0 pwl(0 0 {tramp} {vsupply*(floor(code/8)-2*floor(code/16))})
-vcode4 code_level4 0 pwl(0 0 {tramp} {vsupply*(floor(code/16)-2*floor(code/32))})
+vcode0 code_level0 0 pwl(0 {held*vsupply*(floor(code/1)-2*floor(code/2))} {tramp} {vsupply*(floor(code/1)-2*floor(code/2))})
+vcode1 code_level1 0 pwl(0 {held*vsupply*(floor(code/2)-2*floor(code/4))} {tramp} {vsupply*(floor(code/2)-2*floor(code/4))})
+vcode2 code_level2 0 pwl(0 {held*vsupply*(floor(code/4)-2*floor(code/8))} {tramp} {vsupply*(floor(code/4)-2*floor(code/8))})
+vcode3 code_level3 0 pwl(0 {held*vsupply*(floor(code/8)-2*floor(code/16))} {tramp} {vsupply*(floor(code/8)-2*floor(code/16))})
+vcode4 code_level4 0 pwl(0 {held*vsupply*(floor(code/16)-2*floor(code/32))} {tramp} {vsupply*(floor(code/16)-2*floor(code/32))})
 rcode0 code_level0 code0 1k
 rcode1 code_level1 code1 1k
 rcode2 code_level2 code2 1k
 rcode3 code_level3 code3 1k
 rcode4 code_level4 code4 1k
-vtrim0 trim_level0 0 pwl(0 0 {tramp} {vsupply*(floor(trim/1)-2*floor(trim/2))})
-vtrim1 trim_level1 0 pwl(0 0 {tramp} {vsupply*(floor(trim/2)-2*floor(trim/4))})
-vtrim2 trim_level2 0 pwl(0 0 {tramp} {vsupply*(floor(trim/4)-2*floor(trim/8))})
-vtrim3 trim_level3 0 pwl(0 0 {tramp} {vsupply*(floor(trim/8)-2*floor(trim/16))})
+vtrim0 trim_level0 0 pwl(0 {held*vsupply*(floor(trim/1)-2*floor(trim/2))} {tramp} {vsupply*(floor(trim/1)-2*floor(trim/2))})
+vtrim1 trim_level1 0 pwl(0 {held*vsupply*(floor(trim/2)-2*floor(trim/4))} {tramp} {vsupply*(floor(trim/2)-2*floor(trim/4))})
+vtrim2 trim_level2 0 pwl(0 {held*vsupply*(floor(trim/4)-2*floor(trim/8))} {tramp} {vsupply*(floor(trim/4)-2*floor(trim/8))})
+vtrim3 trim_level3 0 pwl(0 {held*vsupply*(floor(trim/8)-2*floor(trim/16))} {tramp} {vsupply*(floor(trim/8)-2*floor(trim/16))})
 rtrim0 trim_level0 trim0 1k
 rtrim1 trim_level1 trim1 1k
 rtrim2 trim_level2 trim2 1k
