@@ -44,19 +44,20 @@ reset
 op
 let i_tail = @m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
 let kelvin = v(kelvin)
-let f_start = f0 - 1e6
-let f_stop = f0 + 1e6
+let f_start = ac1.f0 - 1e6
+let f_stop = ac1.f0 + 1e6
 noise v(drainp,drainn) iprobe lin 3 $&f_start $&f_stop 1
+setplot noise1
 let total = onoise_spectrum[1]^2
 let tank = onoise_r.xtransformer.rprimaryp[1]^2 + onoise_r.xtransformer.rprimaryn[1]^2 + onoise_r.xtransformer.rsecondaryp[1]^2 + onoise_r.xtransformer.rsecondaryn[1]^2
 let excess_factor = total/tank
 
 * leeson's equation, drain amplitude from the current-limited core
-let amplitude = 2/pi*i_tail*r_tank
+let r_tank = ac1.r_tank
+let q_tank = ac1.q_tank
+let amplitude = 2/pi*op1.i_tail*r_tank
 let p_tank = amplitude^2/(2*r_tank)
-let offset = 1e6
-let boltzmann = 1.380649e-23
-let pn_1mhz_dbc = 10*log10(2*excess_factor*boltzmann*kelvin/p_tank*(1 + (f0/(2*q_tank*offset))^2))
+let pn_1mhz_dbc = 10*log10(2*excess_factor*1.380649e-23*op1.kelvin/p_tank*(1 + (ac1.f0/(2*q_tank*1e6))^2))
 print r_tank q_tank excess_factor p_tank pn_1mhz_dbc
 .endc
 .end

@@ -40,14 +40,14 @@ xdivider divider_supply 0 outp outn divider_input
 
 .control
 set num_threads=1
-save vtank xreg.refint
+save vtank xreg.fb xreg.refint
 op
 print v(vtank)
 ac dec 100 10 10G
 
 * vtank returns to the ota with unity gain and refint, behind the soft-start filter, reaches only the ota gate,
 * so T = H / (1 - H) with H taken from the ota input
-let h = v(vtank) / v(xreg.refint)
+let h = v(xreg.fb) / v(xreg.refint)
 let t = h / (1 - h)
 let mag = db(t)
 let ph = 180 / pi * cph(t)
