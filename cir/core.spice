@@ -7,12 +7,16 @@ xpairp drainp gaten source vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 a
 xpairn drainn gatep source vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * enable in series with the tail, so the filter stays charged while disabled
-* 100/0.15 drops about 20 mV at 3.1 mA
-xenable source enable_gate tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 150/0.15 drops about 30 mV at 3.1 mA with its gate at 0.8 of vdd
+xenable source enable_gate tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
 
-* enable edge slowed to about 20 ns, so the regulator sees a ramp and not a 3 mA step
-xenable_r en enable_gate vss sky130_fd_pr__res_high_po w=0.35 l=53
-xenable_c enable_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* enable gate at 0.8 of en, rising in about 20 ns
+* the divider keeps the gate below vdd, because the pair's common source couples ripple into it
+* and a gate at vdd would leave nothing of the 1.98 V limit at the fast corner
+* the slow edge lets the regulator carry the tail step
+xenable_top en enable_gate vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xenable_bottom enable_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=85.2
+xenable_c enable_gate vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * tail mirror, 1:31 from itail, 3 um fingers at l 0.5 for matching and output resistance
 xdiode itail itail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
