@@ -34,9 +34,10 @@ gives the figures of its last run.
        source, so both poles sit far below crossover and the phase margin
        at en = 0 is near zero.
      - high
-     - A 100 uA bleeder on vtank. The OTA, pass device, rail capacitor and
-       load are compensated as one loop, and each Miller capacitor spans an
-       inverting stage.
+     - A bleeder on vtank, now the 200 uA feedback divider. The amplifier,
+       pass device, rail capacitor and load are compensated as one loop,
+       with the 294 pF rail capacitor as the dominant pole and a zero near
+       5 MHz, so no Miller capacitor is left.
      - regulator_loop at en = 0 and 1, every corner (phase and gain margin
        rows)
    * - 3

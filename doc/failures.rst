@@ -25,8 +25,16 @@ Regulator collapse at core enable
    when the core was enabled. The enable switch put the full 3.1 mA tail step
    on a regulator whose 19 pF rail capacitor and 13 to 19 MHz crossover
    cannot carry it within tens of nanoseconds. The enable gate now rises
-   through 50 kohm and 0.3 pF, and the regulator was recompensated for the
-   step (see the regulator entries).
+   in about 20 ns, and the regulator was rebuilt around a 294 pF rail
+   capacitor (see the regulator entries).
+
+Enable gate above the stress limit
+   With the enable switch gate at vdd, the function bench at ff_hot read
+   2.008 V between that gate and vss. The pair's common source swings at
+   twice the carrier and couples into the high-impedance gate, and a gate at
+   1.98 V leaves nothing for that ripple. A divider from en now holds the
+   gate at 0.8 of vdd, and the switch was widened from 100 um to 150 um to
+   keep its drop near 30 mV at ss_cold.
 
 Bias
 ----
@@ -69,6 +77,24 @@ Low phase margin with the core off
 Start-up overshoot with a late bias
    vtank overshot to 1.38 V when ireg arrived after the supply ramp. The OTA
    reference now follows vref through a soft-start filter, released by ireg.
+
+Miller OTA too slow for the core enable
+   The first regulator, a two-stage Miller OTA with an NMOS pair and a 19 pF
+   rail capacitor, let vtank fall to 0.26 V when the core was enabled, and
+   its loop crossed over at 13 to 19 MHz only with the core already on. The
+   second cut makes the 294 pF rail capacitor the dominant pole, drives the
+   pass gate from a diode-connected PMOS that it mirrors at 1:10, and
+   compares vtank/3 with vref/3 in a PMOS pair with type-II compensation. It
+   carries the enable step with about 60 mV of droop (regulator_step in
+   ``make sweeps``). Its DC rejection is only 35 to 37 dB, because the
+   single-stage amplifier has a DC gain of 15 to 30, and the topology is not
+   the Miller OTA that the specification names. Both stay in signoff/pending.
+
+Start-up overshoot with an early bias
+   With ireg already flowing during the supply ramp, vtank peaked at 1.38 to
+   1.41 V, because the loop saturated while the supply lacked headroom. The
+   soft-start hold is now powered from vref, which is present before the
+   supply ramps, so the reference stays at zero until ireg flows.
 
 No model bin for a wide pass device
    The kit bins by total width, so one instance wider than about 1010 um

@@ -28,6 +28,30 @@ SWEEPS = [
                 "(transient, schematic).",
         "columns": [("trim_code", "trim code", 1), ("current_ua", "itest (uA)", 1)],
     },
+    {
+        "bench": "regulator_step", "at": "", "log": "run.log",
+        "title": "Regulator response to the core enable",
+        "text": "vtank with the real core, bank, buffer and transformer as load, the core enabled at 100 ns "
+                "and disabled at 250 ns (transient, schematic). Recovery is counted from the enable edge "
+                "to within 5 mV for good.",
+        "columns": [("droop_mv", "droop (mV)", 1), ("recover_ns", "recovery (ns)", 1),
+                    ("overshoot_mv", "overshoot at disable (mV)", 1)],
+    },
+    {
+        "bench": "buffer", "at": "", "log": "run.log",
+        "title": "Buffer at 2.44 GHz",
+        "text": "Buffer alone, driven by a 0.5 V differential sine a side through 250 ohm and loaded by the "
+                "divider's input stage (transient, schematic).",
+        "columns": [("swing_mvpp", "swing (mVpp)", 1), ("current_ma", "current (mA)", 1),
+                    ("duty_pct", "duty (%)", 1), ("delay_ps", "delay (ps)", 1)],
+    },
+    {
+        "bench": "buffer_sens", "at": "", "log": "run.log",
+        "title": "Buffer input capacitance and delay sensitivity",
+        "text": "Input capacitance a side from an AC run, and the change of delay with vtank from two "
+                "transients at 1.19 and 1.21 V (schematic).",
+        "columns": [("cin_ff", "input capacitance (fF)", 1), ("dtau_dv_ps_per_v", "delay sensitivity (ps/V)", 1)],
+    },
 ]
 
 
@@ -41,13 +65,15 @@ def figures(path):
 def sweep(item):
     rows = []
     for corner in CORNERS:
-        command = ["signoff", "sim", CONFIG, item["bench"], "--corner", corner, "--at", item["at"],
-                   "--samples", "0"]
+        command = ["signoff", "sim", CONFIG, item["bench"], "--corner", corner, "--samples", "0"]
+        if item.get("at"):
+            command += ["--at", item["at"]]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
         folder = ROOT / "build/signoff/sweeps.sim.{0}/spec/{0}".format(item["bench"])
-        runs = sorted(path for path in folder.glob(f"{corner}_*") if "sample" not in path.name)
+        runs = sorted(path for path in folder.glob(f"{corner}*")
+                      if "sample" not in path.name and (path.name == corner or path.name.startswith(corner + "_")))
         if not runs:
             raise SystemExit(f"no runs of {item['bench']} at {corner}")
         for run in runs:
@@ -55,7 +81,7 @@ def sweep(item):
             missing = [key for key, _, _ in item["columns"] if key not in values]
             if missing:
                 raise SystemExit(f"{run} lacks {', '.join(missing)}")
-            where = run.name[len(corner) + 1:].replace("_", " ")
+            where = run.name[len(corner) + 1:].replace("_", " ") or "-"
             rows.append([corner, where] + [f"{values[key] * scale:.4g}" for key, _, scale in item["columns"]])
     return rows
 

@@ -43,7 +43,7 @@ RESULTS_TABLE
 | Cell | File | Contents |
 |---|---|---|
 | bias | cir/bias.spice | beta multiplier with res_high_po, start-up, CTAT branch, trim mirror of 16 + code units, cascoded outputs |
-| regulator | cir/regulator.spice | two-stage Miller OTA with an NMOS pair, PMOS pass device, rail capacitor, 12 kohm bleeder, pass gate held at vdd until the bias runs |
+| regulator | cir/regulator.spice | PMOS-pair error amplifier on vtank/3 against vref/3, diode-mirror driver, 1000 um PMOS pass device, 294 pF rail capacitor as the dominant pole, 200 uA bleeder (the feedback divider), pass gate held at vdd until the bias runs |
 | core | cir/core.spice | NMOS cross-coupled pair with its gates on the secondary, 1:31 tail mirror with a 100 kHz gate filter, slowed enable, primary capacitors, vgate divider from vref |
 | bank | cir/bank.spice | fixed secondary capacitance and a 5-bit binary MIM bank, one instance a unit, NMOS switches with drivers on vtank and off-state bias from vref |
 | buffer | cir/buffer.spice | MIM coupling into self-biased LVT inverters, two stages a side, on vtank |
