@@ -13,6 +13,14 @@ Tail in triode at vgate 1.0 V
    Vgs at 1.55 mA taken from a 1.0 V gate bias. The divider from vref now sets
    vgate to 1.1 V, which lifts the tail node to about 0.31 V.
 
+Tail in triode at ss_cold
+   The first full run left the tail node at 0.18 V at ss_cold, with the tail
+   gate at 0.92 V, so the tail device was in triode and the amplitude at code
+   31 still crept up 150 ns after the enable. The swing at the divider input
+   read 387 mVpp against 400. The gate bias was raised to 1.15 V, the tail
+   device widened to 279 um at 0.4 um length (its diode to 9 um) and the
+   enable switch to 200 um. The swing at ss_cold and code 31 is now 578 mVpp.
+
 Code 16 off the band centre
    The first bank put code 16 at 2.52 GHz in a tank-only transient, and at
    2.415 GHz once the buffer, the divider load and the estimated wires were

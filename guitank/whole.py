@@ -1,12 +1,4 @@
-"""Whole-circuit transients: power-up, enable and the measurements on them.
-
-A run has two parts that follow each other in time.  The power-up part ramps
-the supply with the core disabled and runs until the bias and the regulator
-have settled, with a coarse time step because nothing oscillates.  The
-oscillation part starts from the node voltages where the power-up part ended
-(given as nodesets to its operating point) and enables the core with a time
-step fine enough for the carrier.
-"""
+"""Whole-circuit transients: power-up, enable and the measurements on them."""
 
 import sys
 
@@ -53,7 +45,13 @@ def parameters(held, vsupply, code, trim, timing, ripple=0.0, fripple=1e6):
 
 
 def power_up(env, directory, name, vsupply, code, trim):
-    """Supply ramp with the core disabled; returns the end state and the stress waves."""
+    """Supply ramp with the core disabled; returns the end state and the stress waves.
+
+    This part runs at a coarse step because nothing oscillates.  The whole
+    circuit costs about 2.5 ms a time point, so the enable sequence continues
+    from its last node voltages instead of carrying the fine step through the
+    microseconds that the bias and the regulator need to settle.
+    """
     timing = {"ten1": 2 * POWER_UP, "tdis": 3 * POWER_UP, "ten2": 4 * POWER_UP}
     raw = f"{name}_power_up.raw"
     control = ["set filetype=binary", f"tran {POWER_UP_STEP:g} {POWER_UP:g} 0 {POWER_UP_STEP:g}", f"write {raw}"]
