@@ -33,9 +33,9 @@ xloadm mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as
 xloadf first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * type ii compensation
-* the rail capacitor is the dominant pole, and the zero at about 5 MHz sets the recovery after a load step
+* the rail capacitor is the dominant pole, and the zero at about 4 MHz sets the recovery after a load step
 xzero first comp vss sky130_fd_pr__res_high_po_0p35 l=14 $ about 14 kohm
-xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF
+xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF keeps 50 degrees with low passives at ss and -40 C
 
 * driver and pass mirror
 * the pass device mirrors a diode at 1:10, so the gate node stays low impedance and the drive follows the load

@@ -26,8 +26,10 @@ gives the figures of its last run.
        so the loop gain there is negative. The gate bias vgate sits at the
        secondary centre tap.
      - function bench with a broadband kick into one drain at codes 0, 16 and
-       31 at every corner (f_mhz near 7.3 GHz would show the wrong mode);
-       ``make sweeps`` runs the AC loop gain at the second peak
+       31 at every corner (f_mhz near 7.3 GHz would show the wrong mode); every
+       run oscillates at the carrier, 2140 to 2774 MHz. ``make sweeps`` runs the
+       AC loop gain: 1.95 to 3.86 at the carrier and -0.41 to -0.68 at the second
+       peak (doc/sweeps.rst)
    * - 2
      - The regulator has two integrators. With the core off only leakage
        flows in the pass device, and with the core on its tail is a current
@@ -37,9 +39,10 @@ gives the figures of its last run.
      - A bleeder on vtank, now the 200 uA feedback divider. The amplifier,
        pass device, rail capacitor and load are compensated as one loop,
        with the 294 pF rail capacitor as the dominant pole and a zero near
-       5 MHz, so no Miller capacitor is left.
-     - regulator_loop at en = 0 and 1, every corner (phase and gain margin
-       rows)
+       4 MHz, so no Miller capacitor is left.
+     - regulator_loop at en = 0 and 1, every corner, with the real core,
+       bank, buffer and transformer as load: at least 47.8 degrees and
+       12.1 dB
    * - 3
      - If the bias starts late, the OTA wakes with vtank at 0 and pulls the
        pass gate low. About 20 mA then charges vtank to vdd, and an enable
@@ -48,7 +51,8 @@ gives the figures of its last run.
      - The pass gate is held at vdd until the bias runs, and the bleeder
        discharges vtank.
      - function bench at every corner: supply ramp, enable, disable, enable,
-       with stress_v over the whole run
+       with stress_v over the whole run (at most 1.916 V);
+       regulator_startup with the bias early and late (vtank at most 1.270 V)
    * - 4
      - The search hangs when the prescaler stops, and a runaway prescaler
        (2934 counts from a third-harmonic mode) wraps an 11-bit counter to
@@ -68,9 +72,9 @@ gives the figures of its last run.
      - A CTAT branch in the bias keeps its outputs flat within 10% over
        temperature, and the tail is sized from I R / pi (3.1 mA for 0.5 V at
        code 16).
-     - function bench at codes 0 and 31 at ss_cold and ff_hot (swing and
-       stress rows); ``make sweeps`` records the trimmed reference from -40
-       to 85 C
+     - function bench at codes 0 and 31 at ss_cold and ff_hot (swing at
+       least 578 mVpp, stress at most 1.916 V); ``make sweeps`` records the
+       trimmed reference from -40 to 85 C (doc/sweeps.rst)
    * - 6
      - Dropout was checked at the smallest current. At 1.62 V and 85 C the
        pass device carries the most current with the least mobility and its
@@ -80,7 +84,9 @@ gives the figures of its last run.
      - The pass device is sized at 1.62 V and 85 C, ss and ff, at the
        largest load (about 6 mA), with 50 mV above Vdsat.
      - pushing bench, which prints the pass device's Vsd minus Vdsat
-       (pass_headroom_mv) in its 1.62 V run at every corner
+       (pass_headroom_mv) in its 1.62 V run at every corner. The run at 1.62 V
+       and 85 C at ss and ff is not made yet and stays with the crossings in
+       signoff/pending
    * - 7
      - The 1 MHz ripple column listed the bias and buffer paths below their
        DC values with no filter named and no reserve, and a buffer on vdd
@@ -100,6 +106,8 @@ gives the figures of its last run.
      - The bank is centred so that code 16 lands between 2.42 and 2.46 GHz
        at tt, its range is sized from the shift of each kind of capacitance,
        and the LSB step stays at most 14 MHz at every corner.
-     - function_typical row at tt; the bank bench prints the small-signal
-       resonance at codes 0, 16 and 31, the step at 2.44 GHz and the margins
-       at every corner
+     - function_typical row at tt (code 16 at 2429 MHz); the bank bench
+       prints the small-signal resonance at codes 0, 16 and 31, the step at
+       2.44 GHz and the margins at every corner. On the transistors code 31
+       lands at 2422 MHz at ff_hot, about 2 MHz short of the one-step-plus-10-MHz
+       margin below 2.44 GHz, while the coverage search still finds 2441 MHz

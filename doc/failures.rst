@@ -93,10 +93,18 @@ Miller OTA too slow for the core enable
    second cut makes the 294 pF rail capacitor the dominant pole, drives the
    pass gate from a diode-connected PMOS that it mirrors at 1:10, and
    compares vtank/3 with vref/3 in a PMOS pair with type-II compensation. It
-   carries the enable step with about 60 mV of droop (regulator_step in
+   carries the enable step with about 50 to 65 mV of droop (regulator_step in
    ``make sweeps``). Its DC rejection is only 35 to 37 dB, because the
    single-stage amplifier has a DC gain of 15 to 30, and the topology is not
    the Miller OTA that the specification names. Both stay in signoff/pending.
+
+Low phase margin at a crossing
+   The regulator loop at ss and -40 C with low resistors and capacitors, core
+   off, had 40.5 degrees of phase margin, because the compensation zero moves
+   up with both passives. The compensation capacitor went from 1.6 pF to
+   2.9 pF, which gives at least 51.9 degrees at every corner and crossing run
+   (doc/sweeps.rst) and slows the recovery after the core enable from about
+   90 ns to about 110 ns.
 
 Start-up overshoot with an early bias
    With ireg already flowing during the supply ramp, vtank peaked at 1.38 to

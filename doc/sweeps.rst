@@ -20,67 +20,67 @@ Real part of gm/2 times the drain-to-gate transfer of the tank, with the pair cu
      - gain at second peak
    * - tt
      - code 0.0
-     - 2.642
-     - 7.62
-     - 2.884
-     - 3.738
-     - -0.6428
+     - 2.628
+     - 7.604
+     - 2.893
+     - 3.794
+     - -0.6553
    * - tt
      - code 16.0
-     - 2.437
-     - 7.409
-     - 3.041
-     - 2.58
-     - -0.5079
+     - 2.426
+     - 7.399
+     - 3.05
+     - 2.632
+     - -0.5194
    * - tt
      - code 31.0
-     - 2.281
-     - 7.276
-     - 3.189
-     - 2.044
-     - -0.4336
-   * - ss_cold
-     - code 0.0
-     - 2.5
-     - 7.202
-     - 2.881
-     - 3.542
-     - -0.601
-   * - ss_cold
-     - code 16.0
-     - 2.298
-     - 6.996
-     - 3.044
-     - 2.408
-     - -0.4715
-   * - ss_cold
-     - code 31.0
-     - 2.147
-     - 6.866
+     - 2.272
+     - 7.268
      - 3.199
-     - 1.892
-     - -0.4009
+     - 2.089
+     - -0.444
+   * - ss_cold
+     - code 0.0
+     - 2.487
+     - 7.187
+     - 2.89
+     - 3.63
+     - -0.6185
+   * - ss_cold
+     - code 16.0
+     - 2.288
+     - 6.986
+     - 3.054
+     - 2.479
+     - -0.4868
+   * - ss_cold
+     - code 31.0
+     - 2.138
+     - 6.86
+     - 3.208
+     - 1.953
+     - -0.4145
    * - ff_hot
      - code 0.0
-     - 2.801
-     - 8.092
-     - 2.889
-     - 3.857
-     - -0.6725
+     - 2.787
+     - 8.075
+     - 2.898
+     - 3.862
+     - -0.676
    * - ff_hot
      - code 16.0
-     - 2.592
-     - 7.878
-     - 3.039
-     - 2.675
-     - -0.5324
+     - 2.581
+     - 7.867
+     - 3.048
+     - 2.691
+     - -0.5369
    * - ff_hot
      - code 31.0
-     - 2.433
-     - 7.739
-     - 3.182
-     - 2.129
-     - -0.4555
+     - 2.423
+     - 7.731
+     - 3.191
+     - 2.146
+     - -0.4599
 
 Trimmed reference current over temperature
 ------------------------------------------
@@ -238,3 +238,235 @@ itest after the trim at 27 C and 1.8 V, measured at each temperature and supply 
      - temp 85.0 vdd 1.98
      - 5
      - 100.8
+
+Regulator response to the core enable
+-------------------------------------
+
+vtank with the real core, bank, buffer and transformer as load, the core enabled at 100 ns and disabled at 250 ns (transient, schematic). Recovery is counted from the enable edge to within 5 mV for good.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - droop (mV)
+     - recovery (ns)
+     - overshoot at disable (mV)
+   * - tt
+     - -
+     - 63.16
+     - 107.1
+     - 39.68
+   * - ss_cold
+     - -
+     - 52.72
+     - 113.8
+     - 33.84
+   * - ff_hot
+     - -
+     - 68.98
+     - 96.59
+     - 43.87
+
+Buffer at 2.44 GHz
+------------------
+
+Buffer alone, driven by a 0.5 V differential sine a side through 250 ohm and loaded by the divider's input stage (transient, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - swing (mVpp)
+     - current (mA)
+     - duty (%)
+     - delay (ps)
+   * - tt
+     - -
+     - 2630
+     - 0.4257
+     - 54.55
+     - 144.8
+   * - ss_cold
+     - -
+     - 2601
+     - 0.3502
+     - 51.67
+     - 168.1
+   * - ff_hot
+     - -
+     - 2591
+     - 0.5177
+     - 55.42
+     - 127.7
+
+Buffer input capacitance and delay sensitivity
+----------------------------------------------
+
+Input capacitance a side from an AC run, and the change of delay with vtank from two transients at 1.19 and 1.21 V (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - input capacitance (fF)
+     - delay sensitivity (ps/V)
+   * - tt
+     - -
+     - 16.76
+     - 114.5
+   * - ss_cold
+     - -
+     - 12.03
+     - 166.1
+   * - ff_hot
+     - -
+     - 20.74
+     - 94.81
+
+Crossings: regulator loop
+-------------------------
+
+Fast and hot at 1.62 V, and the passives against the transistors (ss and -40 C with low resistors and capacitors, ff and 85 C with high ones), core off and on (AC, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - phase margin (deg)
+     - gain margin (dB)
+   * - ff_hot_low_supply
+     - en 0.0
+     - 67.57
+     - 21.59
+   * - ff_hot_low_supply
+     - en 1.0
+     - 63.2
+     - 14.61
+   * - ss_cold_passives_low
+     - en 0.0
+     - 51.91
+     - 23.91
+   * - ss_cold_passives_low
+     - en 1.0
+     - 55.45
+     - 12.74
+   * - ff_hot_passives_high
+     - en 0.0
+     - 72.61
+     - 20.24
+   * - ff_hot_passives_high
+     - en 1.0
+     - 59.34
+     - 13.13
+
+Crossings: reference start-up
+-----------------------------
+
+Supply ramp of 1 us at trim code 8, untrimmed (transient, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - settling (us)
+     - itest (uA)
+   * - ff_hot_low_supply
+     - tramp 1e-06
+     - 0.5011
+     - 114.8
+   * - ss_cold_passives_low
+     - tramp 1e-06
+     - 0.5897
+     - 122.4
+   * - ff_hot_passives_high
+     - tramp 1e-06
+     - 0.5487
+     - 82.93
+
+Crossings: bank
+---------------
+
+Differential capacitance of the bank at 2.44 GHz and the small-signal resonance of the loaded tank (AC, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - smallest step (fF)
+     - code 0 (MHz)
+     - code 31 (MHz)
+     - step at 2.44 GHz (MHz)
+   * - ff_hot_low_supply
+     - -
+     - 21.67
+     - 2765
+     - 2413
+     - 9.437
+   * - ss_cold_passives_low
+     - -
+     - 21.4
+     - 2756
+     - 2411
+     - 9.934
+   * - ff_hot_passives_high
+     - -
+     - 29.86
+     - 2472
+     - 2131
+     - 12.78
+
+Crossings: buffer
+-----------------
+
+As the buffer sweep above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - swing (mVpp)
+     - delay (ps)
+   * - ff_hot_low_supply
+     - -
+     - 2591
+     - 127.7
+   * - ss_cold_passives_low
+     - -
+     - 2615
+     - 163.8
+   * - ff_hot_passives_high
+     - -
+     - 2594
+     - 131.6
+
+Crossings: open-loop gain at code 31
+------------------------------------
+
+As the open-loop gain sweep above, at the code with the least gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - gain at carrier
+     - gain at second peak
+   * - ff_hot_low_supply
+     - code 31.0
+     - 2.138
+     - -0.4582
+   * - ss_cold_passives_low
+     - code 31.0
+     - 2.561
+     - -0.537
+   * - ff_hot_passives_high
+     - code 31.0
+     - 1.635
+     - -0.3548

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/sweeps.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+CROSSINGS = ["ff_hot_low_supply", "ss_cold_passives_low", "ff_hot_passives_high"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 SWEEPS = [
@@ -52,6 +53,39 @@ SWEEPS = [
                 "transients at 1.19 and 1.21 V (schematic).",
         "columns": [("cin_ff", "input capacitance (fF)", 1), ("dtau_dv_ps_per_v", "delay sensitivity (ps/V)", 1)],
     },
+    {
+        "bench": "regulator_loop", "at": "en=0,1", "log": "run.log", "corners": CROSSINGS,
+        "title": "Crossings: regulator loop",
+        "text": "Fast and hot at 1.62 V, and the passives against the transistors (ss and -40 C with low "
+                "resistors and capacitors, ff and 85 C with high ones), core off and on (AC, schematic).",
+        "columns": [("phase_margin_deg", "phase margin (deg)", 1), ("gain_margin_db", "gain margin (dB)", 1)],
+    },
+    {
+        "bench": "bias_startup", "at": "tramp=1e-6", "log": "run.log", "corners": CROSSINGS,
+        "title": "Crossings: reference start-up",
+        "text": "Supply ramp of 1 us at trim code 8, untrimmed (transient, schematic).",
+        "columns": [("settle_us", "settling (us)", 1), ("itest_ua", "itest (uA)", 1)],
+    },
+    {
+        "bench": "bank", "at": "", "log": "run.log", "corners": CROSSINGS,
+        "title": "Crossings: bank",
+        "text": "Differential capacitance of the bank at 2.44 GHz and the small-signal resonance of the "
+                "loaded tank (AC, schematic).",
+        "columns": [("min_step_ff", "smallest step (fF)", 1), ("f_code0_mhz", "code 0 (MHz)", 1),
+                    ("f_code31_mhz", "code 31 (MHz)", 1), ("step_2440_mhz", "step at 2.44 GHz (MHz)", 1)],
+    },
+    {
+        "bench": "buffer", "at": "", "log": "run.log", "corners": CROSSINGS,
+        "title": "Crossings: buffer",
+        "text": "As the buffer sweep above.",
+        "columns": [("swing_mvpp", "swing (mVpp)", 1), ("delay_ps", "delay (ps)", 1)],
+    },
+    {
+        "bench": "third_harmonic", "at": "code=31", "log": "run.log", "corners": CROSSINGS,
+        "title": "Crossings: open-loop gain at code 31",
+        "text": "As the open-loop gain sweep above, at the code with the least gain.",
+        "columns": [("loop_carrier", "gain at carrier", 1), ("loop_second", "gain at second peak", 1)],
+    },
 ]
 
 
@@ -64,7 +98,7 @@ def figures(path):
 
 def sweep(item):
     rows = []
-    for corner in CORNERS:
+    for corner in item.get("corners", CORNERS):
         command = ["signoff", "sim", CONFIG, item["bench"], "--corner", corner, "--samples", "0"]
         if item.get("at"):
             command += ["--at", item["at"]]
