@@ -41,8 +41,8 @@ gives the figures of its last run.
        with the 294 pF rail capacitor as the dominant pole and a zero near
        4 MHz, so no Miller capacitor is left.
      - regulator_loop at en = 0 and 1, every corner, with the real core,
-       bank, buffer and transformer as load: at least 47.8 degrees and
-       12.1 dB
+       bank, buffer and transformer as load: at least 54.2 degrees and
+       12.2 dB
    * - 3
      - If the bias starts late, the OTA wakes with vtank at 0 and pulls the
        pass gate low. About 20 mA then charges vtank to vdd, and an enable
@@ -51,8 +51,8 @@ gives the figures of its last run.
      - The pass gate is held at vdd until the bias runs, and the bleeder
        discharges vtank.
      - function bench at every corner: supply ramp, enable, disable, enable,
-       with stress_v over the whole run (at most 1.916 V);
-       regulator_startup with the bias early and late (vtank at most 1.270 V)
+       with stress_v over the whole run (at most 1.912 V);
+       regulator_startup with the bias early and late (vtank at most 1.275 V)
    * - 4
      - The search hangs when the prescaler stops, and a runaway prescaler
        (2934 counts from a third-harmonic mode) wraps an 11-bit counter to
@@ -73,7 +73,7 @@ gives the figures of its last run.
        temperature, and the tail is sized from I R / pi (3.1 mA for 0.5 V at
        code 16).
      - function bench at codes 0 and 31 at ss_cold and ff_hot (swing at
-       least 578 mVpp, stress at most 1.916 V); ``make sweeps`` records the
+       least 559 mVpp, stress at most 1.912 V); ``make sweeps`` records the
        trimmed reference from -40 to 85 C (doc/sweeps.rst)
    * - 6
      - Dropout was checked at the smallest current. At 1.62 V and 85 C the
@@ -84,9 +84,9 @@ gives the figures of its last run.
      - The pass device is sized at 1.62 V and 85 C, ss and ff, at the
        largest load (about 6 mA), with 50 mV above Vdsat.
      - pushing bench, which prints the pass device's Vsd minus Vdsat
-       (pass_headroom_mv) in its 1.62 V run at every corner. The run at 1.62 V
-       and 85 C at ss and ff is not made yet and stays with the crossings in
-       signoff/pending
+       (pass_headroom_mv) in its 1.62 V run at every corner; ``make sweeps``
+       runs the regulator at 1.62 V and 85 C at ss and at ff with 6 mA
+       (doc/sweeps.rst)
    * - 7
      - The 1 MHz ripple column listed the bias and buffer paths below their
        DC values with no filter named and no reserve, and a buffer on vdd

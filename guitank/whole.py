@@ -35,9 +35,9 @@ def raw_name(node):
     return node if node in TOP_PORTS else f"xguitank.{node}"
 
 
-def parameters(held, vsupply, code, trim, timing, ripple=0.0, fripple=1e6):
+def parameters(held, vsupply, code, trim, timing):
     values = {
-        "held": held, "vsupply": vsupply, "code": code, "trim": trim, "ripple": ripple, "fripple": fripple,
+        "held": held, "vsupply": vsupply, "code": code, "trim": trim,
         "tramp": 200e-9, "ten1": timing["ten1"], "tdis": timing["tdis"], "ten2": timing["ten2"],
         "tkick1": timing["ten1"] + KICK_DELAY, "tkick2": timing["ten2"] + KICK_DELAY, "kick": KICK,
     }
@@ -84,7 +84,7 @@ PASS = "@m.xguitank.xregulator.xpass.msky130_fd_pr__pfet_01v8"
 PROBES = {"headroom": (f"{PASS}[vds] {PASS}[vdsat]", f"abs({PASS}[vds]) - abs({PASS}[vdsat])")}
 
 
-def oscillate(env, directory, name, sequence, vsupply, code, trim, state, ripple=0.0, fripple=1e6, probes=()):
+def oscillate(env, directory, name, sequence, vsupply, code, trim, state, probes=()):
     """Enable sequence from the settled state; returns the waveforms by name."""
     timing = SEQUENCES[sequence]
     data = f"{name}.txt"
@@ -101,7 +101,7 @@ def oscillate(env, directory, name, sequence, vsupply, code, trim, state, ripple
         f"wrdata {data} out isupply ireference v(xguitank.vtank) {nodes} {' '.join(probes)}",
     ]
     deck = simulate.whole_circuit(env["header"], env["netlist"],
-                                  parameters(1, vsupply, code, trim, timing, ripple, fripple), control,
+                                  parameters(1, vsupply, code, trim, timing), control,
                                   extra=nodesets(state))
     simulate.run(directory, name, deck)
     names = ["out", "isupply", "ireference", "vtank"] + STRESS_NODES + list(probes)
@@ -114,14 +114,14 @@ def oscillate(env, directory, name, sequence, vsupply, code, trim, state, ripple
     return columns
 
 
-def run(env, directory, name, sequence, vsupply, code, trim, ripple=0.0, fripple=1e6, probes=()):
+def run(env, directory, name, sequence, vsupply, code, trim, probes=()):
     """Power-up, then the enable sequence; returns both parts' waveforms."""
     state, first, drift = power_up(env, directory, name, vsupply, code, trim)
     if drift > SETTLED_VOLTS:
         raise measure.MeasurementError(f"vtank still moves {drift * 1e3:.1f} mV at the end of power-up")
     print(f"{name}: power-up ends at vtank {state['xguitank.vtank']:.4f} V, "
           f"drift {drift * 1e3:.2f} mV in its last 200 ns", file=sys.stderr)
-    second = oscillate(env, directory, name, sequence, vsupply, code, trim, state, ripple, fripple, probes)
+    second = oscillate(env, directory, name, sequence, vsupply, code, trim, state, probes)
     return first, second
 
 

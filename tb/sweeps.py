@@ -54,6 +54,13 @@ SWEEPS = [
         "columns": [("cin_ff", "input capacitance (fF)", 1), ("dtau_dv_ps_per_v", "delay sensitivity (ps/V)", 1)],
     },
     {
+        "bench": "regulator_psrr", "at": "", "log": "run.log", "corners": ["ff_hot_low_supply", "ss_hot_low_supply"],
+        "title": "Pass device headroom at 1.62 V and 85 C",
+        "text": "Vsd minus Vdsat of the pass device at a 6 mA load (the largest), with the regulator alone "
+                "(operating point, schematic).",
+        "columns": [("dropout_margin_mv", "Vsd - Vdsat (mV)", 1), ("psrr_dc_db", "rejection at DC (dB)", 1)],
+    },
+    {
         "bench": "regulator_loop", "at": "en=0,1", "log": "run.log", "corners": CROSSINGS,
         "title": "Crossings: regulator loop",
         "text": "Fast and hot at 1.62 V, and the passives against the transistors (ss and -40 C with low "

@@ -1,11 +1,10 @@
 * whole-circuit fixture
-* parameters: held vsupply tramp ripple fripple code trim ten1 tdis ten2 tkick1 tkick2 kick
+* parameters: held vsupply tramp code trim ten1 tdis ten2 tkick1 tkick2 kick
 * held = 1 starts every source at its final level, for a run that continues a settled power-up
 
 * dirty rail through the package and board impedance
 vsupply rail 0 pwl(0 {held*vsupply} {tramp} {vsupply})
-vripple rail_ripple rail dc 0 sin(0 {ripple} {fripple})
-lsupply rail_ripple vdd_bond 1n
+lsupply rail vdd_bond 1n
 rsupply vdd_bond vdd 0.3
 
 * bench reference, tester and divider supply

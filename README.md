@@ -30,26 +30,26 @@ Every figure below is from the transistors of all five blocks on the schematic, 
 
 | Row | Limit | Result | Where | Trim | Bench |
 |---|---|---|---|---|---|
-| Pushing, 1.62 to 1.98 V | at most 2 MHz | 1.43 MHz | ss_cold, code 0 | after | pushing |
-| Pushing, 8 mismatch samples | at most 2 MHz | 0.63 MHz | tt, code 16 | after | pushing |
-| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2436.2 to 2441.9 MHz | ss_cold to tt | after | coverage |
-| Swing at the divider input | at least 400 mVpp | 578 mVpp | ss_cold, code 31 | after | function |
-| Enable to 400 mVpp | at most 100 ns | 70.0 ns | ss_cold, code 31 | after | function |
-| Power, all blocks | at most 15 mW | 8.58 mW | tt, code 0 | after | function |
+| Pushing, 1.62 to 1.98 V | at most 2 MHz | 1.39 MHz | ss_cold, code 0 | after | pushing |
+| Pushing, 8 mismatch samples | at most 2 MHz | 0.62 MHz | tt, code 16 | after | pushing |
+| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2436.1 to 2441.9 MHz | ss_cold to tt | after | coverage |
+| Swing at the divider input | at least 400 mVpp | 559 mVpp | ss_cold, code 31 | after | function |
+| Enable to 400 mVpp | at most 100 ns | 72.4 ns | ss_cold, code 31 | after | function |
+| Power, all blocks | at most 15 mW | 8.59 mW | tt, code 0 | after | function |
 | Reference current at 27 C | 95 to 105 uA | 99.21 to 100.67 uA | tt, 1.62 V | after | bias_trim |
 | Reference current, 16 mismatch samples | 95 to 105 uA | 98.12 to 101.76 uA | tt | after | bias_trim |
 | Smallest bank step | at least 0 fF | 21.7 fF | ff_hot | none | bank |
 | Smallest bank step, 30 mismatch samples | at least 0 fF | 25.4 fF | tt | none | bank |
-| Largest voltage on a core device | at most 1.98 V | 1.916 V | ff_hot, code 0 | after | function |
+| Largest voltage on a core device | at most 1.98 V | 1.912 V | ff_hot, code 0 | after | function |
 | Middle code at typical | 2400 to 2483.5 MHz | 2429.4 MHz | tt, code 16 | after | function |
-| Swing at the middle code | at least 400 mVpp | 1449 mVpp | ss_cold, code 16 | after | function |
-| Regulator phase margin, core off and on | at least 45 deg | 47.8 deg | ss_cold, core off | none | regulator_loop |
-| Regulator gain margin, core off and on | at least 10 dB | 12.1 dB | ss_cold, core on | none | regulator_loop |
+| Swing at the middle code | at least 400 mVpp | 1427 mVpp | ss_cold, code 16 | after | function |
+| Regulator phase margin, core off and on | at least 45 deg | 54.2 deg | ss_cold, core on | none | regulator_loop |
+| Regulator gain margin, core off and on | at least 10 dB | 12.2 dB | ss_cold, core on | none | regulator_loop |
 | Reference start-up after 1.62 V | at most 10 us | 0.74 us | ss_cold, 1 us ramp | before | bias_startup |
 | Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -124.4 dBc/Hz | ff_hot | none | noise |
 | Regulator rejection at DC (plan budget) | at least 50 dB | 35.1 dB, unmet | ss_cold | none | regulator_psrr |
-| Regulator rejection at 1 MHz (plan budget) | at least 20 dB | 23.5 dB | ss_cold | none | regulator_psrr |
-| vtank peak at power-up (plan budget) | at most 1.3 V | 1.270 V | ss_cold | none | regulator_startup |
+| Regulator rejection at 1 MHz (plan budget) | at least 20 dB | 23.0 dB | ss_cold | none | regulator_psrr |
+| vtank peak at power-up (plan budget) | at most 1.3 V | 1.275 V | ss_cold | none | regulator_startup |
 
 The search trim, the ripple sidebands and the model's agreement need the Verilog-A model and the search logic, which are not built yet. They stay in signoff/pending with the other open items, and so does the DC rejection of the regulator.
 
@@ -109,7 +109,7 @@ from the rising crossings of the divider input over at least 200 carrier
 cycles. Transients use a 10 ps step while the core runs, which reads the
 frequency about 0.2% low against a 2 ps step on the same tank.
 
-The whole `signoff run` took 14 minutes of wall time (110 minutes of CPU) on the 8 cores of this machine, and `.ci/run` took 14.4 minutes in all. A whole-circuit run costs about 2.5 ms of CPU a time point, so each run is two parts: a power-up at a 1 ns step with the core disabled, until the bias and the regulator have settled (3 us), and then the enable sequence at a 10 ps step, which starts from the power-up's last node voltages as nodesets and checks that it starts from the same vtank. The power-up part holds the supply ramp and is part of the stress figure.
+The whole `signoff run` took 14 minutes of wall time (106 minutes of CPU) on the 8 cores of this machine, and `.ci/run` took 14.0 minutes in all. A whole-circuit run costs about 2.5 ms of CPU a time point, so each run is two parts: a power-up at a 1 ns step with the core disabled, until the bias and the regulator have settled (3 us), and then the enable sequence at a 10 ps step, which starts from the power-up's last node voltages as nodesets and checks that it starts from the same vtank. The power-up part holds the supply ramp and is part of the stress figure.
 
 ## Layout of the repository
 
