@@ -326,6 +326,27 @@ Input capacitance a side from an AC run, and the change of delay with vtank from
      - 20.74
      - 94.81
 
+Pass device headroom at 1.62 V and 85 C
+---------------------------------------
+
+Vsd minus Vdsat of the pass device at a 6 mA load (the largest), with the regulator alone (operating point, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - Vsd - Vdsat (mV)
+     - rejection at DC (dB)
+   * - ff_hot_low_supply
+     - -
+     - 198.9
+     - 29.76
+   * - ss_hot_low_supply
+     - -
+     - 202.5
+     - 32.45
+
 Crossings: regulator loop
 -------------------------
 
