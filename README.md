@@ -26,7 +26,13 @@ reference current is trimmed in production from one measurement at 27 C.
 
 ## Results
 
-Every figure below is from the transistors of all five blocks on the schematic, with junction areas and the estimated wire loads of cir/wires.spice, and none is from an extracted layout or the model. Each is the worst over the corners (tt, ss_cold, ff_hot) and the row's codes or samples, as the full `signoff run` of signoff/guitank.toml made it in a clean clone by `.ci/run` on 2026-12-21 (verdict SIGNOFF OPEN). "Trim" says whether the figure was taken after the reference trim.
+Every figure below is from the transistors of all five blocks on the
+schematic, with junction areas and the estimated wire loads of
+cir/wires.spice. None is from an extracted layout or from the model. Each is
+the worst over the corners (tt, ss_cold, ff_hot) and the row's codes or
+samples, as the full `signoff run` of signoff/guitank.toml made it in a clean
+clone by `.ci/run` on 2026-12-21 (verdict SIGNOFF OPEN). The trim column
+says whether the figure was taken after the reference trim.
 
 | Row | Limit | Result | Where | Trim | Bench |
 |---|---|---|---|---|---|
@@ -106,10 +112,21 @@ measurement at 27 C and 1.8 V, then power up the circuit with the core
 disabled until the bias and the regulator have settled, and then enable the
 core and kick one drain with a 40 ps current pulse. The frequency is taken
 from the rising crossings of the divider input over at least 200 carrier
-cycles. Transients use a 10 ps step while the core runs, which reads the
-frequency about 0.2% low against a 2 ps step on the same tank.
+cycles. Transients use a 10 ps step while the core runs. In tank-only
+transients at tt, run while the core was sized and not part of CI, a 10 ps
+step read the frequency 0.18% below a 2 ps step and a 5 ps step 0.04% below.
+Both supply ends of the pushing bench use the same step, so this offset
+cancels in its difference.
 
-The whole `signoff run` took 14 minutes of wall time (106 minutes of CPU) on the 8 cores of this machine, and `.ci/run` took 14.0 minutes in all. A whole-circuit run costs about 2.5 ms of CPU a time point, so each run is two parts: a power-up at a 1 ns step with the core disabled, until the bias and the regulator have settled (3 us), and then the enable sequence at a 10 ps step, which starts from the power-up's last node voltages as nodesets and checks that it starts from the same vtank. The power-up part holds the supply ramp and is part of the stress figure.
+A whole-circuit run costs about 2.5 ms of CPU a time point, so each run has
+two parts. The power-up part ramps the supply in 200 ns and runs for 3 us at
+a 1 ns step with the core disabled, until the bias and the regulator have
+settled. The enable sequence then runs at a 10 ps step, starting from the
+power-up's last node voltages as nodesets, and checks that it starts from the
+same vtank. The stress figure covers both parts.
+
+The whole `signoff run` took 14 minutes of wall time (106 minutes of CPU) on
+the 8 cores of this machine, and `.ci/run` took 14.0 minutes in all.
 
 ## Layout of the repository
 
