@@ -125,8 +125,9 @@ settled. The enable sequence then runs at a 10 ps step, starting from the
 power-up's last node voltages as nodesets, and checks that it starts from the
 same vtank. The stress figure covers both parts.
 
-The whole `signoff run` took 14 minutes of wall time (106 minutes of CPU) on
-the 8 cores of this machine, and `.ci/run` took 14.0 minutes in all.
+In the last two runs of `.ci/run` in a clean clone on the 8 cores of this
+machine, the whole of it took 12.5 and 14.0 minutes of wall time (96 and 106
+minutes of CPU), nearly all of it in `signoff run`.
 
 ## Layout of the repository
 
