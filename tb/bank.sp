@@ -7,33 +7,15 @@ guitank bank capacitance and tank centring
 .include tb/divider.spice
 
 .param code=0
+.param enable=1
+.include tb/tank.spice
 
 * bank alone, driven differentially at 2.44 GHz about the gate bias
-vtank vtank 0 1.2
-vreference reference 0 {vref}
-rreference reference vref 100
-vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vdrivep drivep 0 dc 1.1 ac 0.5
 vdriven driven 0 dc 1.1 ac 0.5 180
 rdrivep drivep tankp 1m
 rdriven driven tankn 1m
 xbank 0 vtank vref tankp tankn code0 code1 code2 code3 code4 bank
-
-* the tank as the oscillator loads it, core biased at balance from a bench tail current
-itail 0 itail 100u
-ven en 0 {vdd}
-xcore 0 vref itail en drainp drainn gatep gaten vgate core
-xtankbank 0 vtank vref gatep gaten code0 code1 code2 code3 code4 bank
-xbuffer vtank 0 gatep gaten outp outn buffer
-xtransformer drainp drainn vtank gatep gaten vgate transformer
-xwires 0 drainp drainn gatep gaten vtank outp outn wires
-vdivider divider_supply 0 1.2
-xdivider divider_supply 0 outp outn divider_input
-iprobe drainp drainn dc 0 ac 1
 
 .control
 * accumulators live in the const plot, which every analysis can see

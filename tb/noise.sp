@@ -6,23 +6,10 @@ guitank phase noise estimate from .noise and leeson's equation
 .include cir/wires.spice
 .include tb/divider.spice
 
-* the tank at code 16 with the core biased at balance from a bench tail current
+* the tank at code 16
+.param code=16
 .param enable=0
-vtank vtank 0 1.2
-vreference reference 0 {vref}
-rreference reference vref 100
-vcode4 code4 0 {vdd}
-vcodelow codelow 0 0
-itail 0 itail 100u
-ven en 0 {enable*vdd}
-xcore 0 vref itail en drainp drainn gatep gaten vgate core
-xbank 0 vtank vref gatep gaten codelow codelow codelow codelow code4 bank
-xbuffer vtank 0 gatep gaten outp outn buffer
-xtransformer drainp drainn vtank gatep gaten vgate transformer
-xwires 0 drainp drainn gatep gaten vtank outp outn wires
-vdivider divider_supply 0 1.2
-xdivider divider_supply 0 outp outn divider_input
-iprobe drainp drainn dc 0 ac 1
+.include tb/tank.spice
 
 * bench thermometer for the thermal noise floor
 bthermometer kelvin 0 v=temper+273.15
