@@ -126,7 +126,7 @@ power-up's last node voltages as nodesets, and checks that it starts from the
 same vtank. The stress figure covers both parts.
 
 In the last two runs of `.ci/run` in a clean clone on the 8 cores of this
-machine, the whole of it took 12.5 and 14.0 minutes of wall time (96 and 106
+machine, the whole of it took 12.4 and 12.5 minutes of wall time (95 and 96
 minutes of CPU), nearly all of it in `signoff run`.
 
 ## Layout of the repository
