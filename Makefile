@@ -1,17 +1,23 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical check build signoff test sweeps clean
+.PHONY: typical check deps build layout signoff test sweeps clean
 
-typical:
+typical: deps
 	signoff sim signoff/guitank.toml function --corner tt --at code=16
 
-check: build test signoff
+check: deps build layout test signoff
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 build:
 	$(PYTHON) -m compileall -q guitank tb tests
 
-signoff:
+layout:
+	$(MAKE) -C layout
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -19,7 +25,7 @@ signoff:
 test:
 	$(PYTHON) -m pytest -q tests
 
-sweeps:
+sweeps: deps
 	$(PYTHON) tb/sweeps.py
 
 clean:

@@ -1,12 +1,10 @@
 .subckt bank vss vtank vref tankp tankn code0 code1 code2 code3 code4
 
 * fixed capacitance
-xfixedp1 tankp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ two 1.5 pF plates and one trim plate centre the bank over the corners
-xfixedn1 tankn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xfixedp2 tankp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xfixedn2 tankn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xfixedp3 tankp vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
-xfixedn3 tankn vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
+xfixedp1 tankp vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27  $ two 1.45 pF plates centre the bank over the corners with the drawn tank lines
+xfixedn1 tankn vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27
+xfixedp2 tankp vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27
+xfixedn2 tankn vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27
 
 * bit 0, 1 unit a side
 xunitp0_0 tankp bitp0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 57 fF, about 11 MHz a step with its switch

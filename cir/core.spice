@@ -1,34 +1,62 @@
-* nmos cross-coupled core, drains on the primary, gates from the secondary
-.subckt core vss vref itail en drainp drainn gatep gaten vgate
-
-* cross-coupled pair, each gate from the secondary end in phase with the other drain
-* 40/0.15 gives gm about 15 mS at 1.55 mA, loop gain above 3 at code 31
-xpairp drainp gaten source vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpairn drainn gatep source vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-
-* enable in series with the tail, so the filter stays charged while disabled
-* 200/0.15 drops about 30 mV at 3.1 mA at ss_cold, gate at 0.8 of vdd
-xenable source enable_gate tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-
-* enable gate at 0.8 of en, rising in about 20 ns
-* the divider keeps the gate below vdd, because the pair's common source couples ripple into it
-* and a gate at vdd would leave nothing of the 1.98 V limit at the fast corner
-* the slow edge lets the regulator carry the tail step
-xenable_top en enable_gate vss sky130_fd_pr__res_high_po w=0.35 l=20.6
-xenable_bottom enable_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=85.2
-xenable_c enable_gate vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* tail mirror, ready logic, gate bias and primary capacitance of the core
+.subckt core vdd vss vtank vref itail en tail steer drainp drainn vgate
 
 * tail mirror, 1:31 from itail in 3 um fingers
 * wide at l 0.4 so that its vdsat stays below the 0.2 V tail node at ss_cold
 xdiode itail itail vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.4 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 xtail tail filtered vss vss sky130_fd_pr__nfet_01v8 w=279 l=0.4 nf=93 ad=40.89 as=40.89 pd=309.3 ps=309.3
 
-* tail gate filter, 220 kohm and 7.4 pF put the corner near 100 kHz
-xfilter itail filtered vss sky130_fd_pr__res_high_po w=0.35 l=236
-xhold1 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xhold2 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xhold3 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xhold4 filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* tail gate filter, 70 kohm and 29 pF put the corner near 80 kHz
+* 29 pF also keeps the tail's own cgd step at enable below 1 mV on the gate
+xfilter itail filtered vss sky130_fd_pr__res_high_po w=0.35 l=75
+xhold1 filtered vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xhold2 filtered vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xhold3 filtered vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* filter precharge
+* the resistor is shorted until ready, so the gate follows the diode while the bias starts
+* the whole 100 uA start-up charge of the capacitor flows here, so it is wide to keep the lag near 10 mV
+xbypass itail precharge filtered vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+
+* bias started
+* a copy of itail outruns a 1 uA pull-up once the reference leaves its zero-current state
+xbiassense biasoff itail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:21 copy, about 5 uA
+xbiaspull biasoff vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
+
+* vtank window
+* vtank is compared with vgate, 0.966 of vref, so ready rises about 40 mV below the regulated level
+xwindowtail windowtail itail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 uA
+xwindowp windowmirror vtank windowtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l 1 for a few mV of offset
+xwindown windowout vgate windowtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwindowloadm windowmirror windowmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the pair in saturation at 1.62 V and -40 C
+xwindowloado windowout windowmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwindowleak windowout biasoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output low while the comparator is unbiased
+
+* ready = bias started and vtank in its window
+xwindowinvn windowlow windowout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwindowinvp windowlow windowout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreadynorn1 readyraw windowlow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadynorn2 readyraw biasoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadynorp1 readystack windowlow vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.26 ps=3.26
+xreadynorp2 readyraw biasoff readystack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.26 ps=3.26
+
+* ready delay, about 200 ns
+* the bias may still be charging the filter when vtank enters its window, so the bypass opens a little later
+xdelay readyraw readyslow vss sky130_fd_pr__res_high_po w=0.35 l=320
+xdelayc readyslow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xprechargen precharge readyslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprechargep precharge readyslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreadyn ready precharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadyp ready precharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* steer = en and ready, on vtank
+* the nand's pmos gates at vdd are off above vtank, so vdd-level inputs need no level shifter
+xsteernandn1 steerb en steerstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsteernandn2 steerstack ready vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsteernandp1 steerb en vtank vtank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsteernandp2 steerb ready vtank vtank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsteerbufn steer steerb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 200 um steering gate in well under 1 ns
+xsteerbufp steer steerb vtank vtank sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * gate bias from vref, 1.15 V at about 10 uA, for tail headroom at ss_cold
 xbiastop vref vgate vss sky130_fd_pr__res_high_po w=0.35 l=4.4

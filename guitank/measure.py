@@ -200,3 +200,92 @@ def read_raw(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
     return names, kinds, data
+
+
+def cycle_means(time, signal, crossings):
+    """Average of signal over each cycle between successive crossing times."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < 2:
+        raise MeasurementError("no whole cycle to average over")
+    time, signal = _window(time, signal, crossings[0], crossings[-1])
+    means = []
+    for begin, end in zip(crossings[:-1], crossings[1:]):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError("a cycle holds fewer than two points")
+        means.append(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.asarray(means)
+
+
+def settled_start(begins, amplitudes, levels, volts=1e-3, fraction=0.01, tail=50):
+    """Start of the first cycle from which amplitude and supply stay settled.
+
+    amplitudes and levels are one value a cycle (peak to peak and the cycle
+    mean of the supply).  Final values are the means of the last tail cycles;
+    from the returned cycle on, every amplitude is within fraction of its
+    final value and every level within volts of its own.
+    """
+    begins, amplitudes, levels = (np.asarray(values, dtype=float) for values in (begins, amplitudes, levels))
+    if not begins.shape == amplitudes.shape == levels.shape or begins.ndim != 1:
+        raise MeasurementError("one begin, amplitude and level are needed a cycle")
+    if begins.size < 2 * tail:
+        raise MeasurementError(f"only {begins.size} cycles, {2 * tail} needed to judge settling")
+    final_amplitude = amplitudes[-tail:].mean()
+    final_level = levels[-tail:].mean()
+    if not final_amplitude > 0:
+        raise MeasurementError("the amplitude has not grown")
+    outside = (np.abs(amplitudes - final_amplitude) > fraction * final_amplitude) | \
+              (np.abs(levels - final_level) > volts)
+    late = np.nonzero(outside)[0]
+    first = 0 if late.size == 0 else late[-1] + 1
+    if first >= begins.size - tail:
+        raise MeasurementError("the oscillation is still settling in its last cycles")
+    return float(begins[first])
+
+
+def harmonic(time, signal, start, frequency, cycles, order):
+    """Complex Fourier coefficient of one harmonic over whole cycles from start.
+
+    A signal cos(order w t + theta) gives magnitude 1 and angle theta.
+    """
+    if not (frequency > 0 and cycles >= 1 and order >= 1):
+        raise MeasurementError("frequency, cycles and order must be positive")
+    stop = start + cycles / frequency
+    time, signal = _window(time, signal, start, stop)
+    if time.size < 8 * order * cycles:
+        raise MeasurementError("too few points a cycle for this harmonic")
+    phasor = np.exp(-2j * math.pi * order * frequency * time)
+    return 2 * np.trapezoid(signal * phasor, time) / (time[-1] - time[0])
+
+
+def third_harmonic(time, signal, start, frequency, cycles):
+    """Third harmonic against the fundamental: magnitude ratio and phase in degrees.
+
+    The phase is that of the third harmonic less three times the
+    fundamental's, wrapped to (-180, 180]; 180 flattens the top of the wave.
+    """
+    first = harmonic(time, signal, start, frequency, cycles, 1)
+    third = harmonic(time, signal, start, frequency, cycles, 3)
+    if abs(first) == 0:
+        raise MeasurementError("no fundamental")
+    phase = math.degrees(np.angle(third) - 3 * np.angle(first))
+    phase = (phase + 180) % 360 - 180
+    return float(abs(third) / abs(first)), (180.0 if phase == -180 else phase)
+
+
+def ringing(deviation):
+    """Ratio of the largest excursion opposite to the first peak, to that peak.
+
+    deviation is a response less its final value, sampled from the step on;
+    the first peak is the largest excursion.  A second-order loop of 45
+    degrees of phase margin gives about 0.23.
+    """
+    deviation = np.asarray(deviation, dtype=float)
+    if deviation.ndim != 1 or deviation.size < 3 or not np.all(np.isfinite(deviation)):
+        raise MeasurementError("the response needs at least three finite samples")
+    peak = int(np.argmax(np.abs(deviation)))
+    first = deviation[peak]
+    if first == 0:
+        raise MeasurementError("the response never moves")
+    opposite = -np.sign(first) * deviation[peak:]
+    return float(max(opposite.max(), 0.0) / abs(first))

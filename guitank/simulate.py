@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -19,10 +20,13 @@ TOP_LEVEL = ["cir/guitank.spice", "cir/transformer.spice", "cir/wires.spice",
 
 # nodes of the core and bank devices, for the stress measurement
 CORE_DEVICES = {
-    "xcore.xenable": ("xcore.source", "xcore.enable_gate", "xcore.tail", "0"),
-    "xcore.xpairp": ("drainp", "gaten", "xcore.source", "0"),
-    "xcore.xpairn": ("drainn", "gatep", "xcore.source", "0"),
-    "xcore.xtail": ("xcore.tail", "xcore.filtered", "0", "0"),
+    "xpair.xpairp": ("drainp", "gaten", "xpair.source", "0"),
+    "xpair.xpairn": ("drainn", "gatep", "xpair.source", "0"),
+    "xpair.xdummyp": ("vtank", "vgate", "xpair.dummy", "0"),
+    "xpair.xdummyn": ("vtank", "vgate", "xpair.dummy", "0"),
+    "xpair.xsteerpair": ("xpair.source", "steer", "tail", "0"),
+    "xpair.xsteerdummy": ("xpair.dummy", "xpair.steerb", "tail", "0"),
+    "xcore.xtail": ("tail", "xcore.filtered", "0", "0"),
     "xcore.xdiode": ("itail", "itail", "0", "0"),
 }
 for _bit in range(5):
@@ -32,8 +36,24 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation(s)? aborted|timestep too s
                      re.IGNORECASE | re.MULTILINE)
 
 
+CPU_SECONDS = {}
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def _child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def longest_run():
+    """Name and CPU seconds of the longest ngspice run of this process."""
+    if not CPU_SECONDS:
+        raise SimulationError("no simulation has run")
+    name = max(CPU_SECONDS, key=CPU_SECONDS.get)
+    return name, CPU_SECONDS[name]
 
 
 def environment():
@@ -63,8 +83,10 @@ def run(directory, name, text):
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
     deck.write_text(text)
+    before = _child_seconds()
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    CPU_SECONDS[name] = _child_seconds() - before
     output = log.read_text() if log.exists() else ""
     if result.returncode != 0 or FAILURE.search(output):
         tail = "\n".join(output.splitlines()[-20:])
@@ -82,11 +104,13 @@ def whole_circuit(header, netlist, parameters, control, extra=()):
     return "\n".join(lines)
 
 
-def integer_parameter(name):
+def integer_parameter(name, default=None):
     """A row parameter that must be a whole number, such as the bank code."""
     text = os.environ.get(f"SIGNOFF_{name.upper()}")
     if text is None:
-        raise SimulationError(f"parameter {name} is not set")
+        if default is None:
+            raise SimulationError(f"parameter {name} is not set")
+        return default
     value = float(text)
     if value != int(value):
         raise SimulationError(f"parameter {name} = {text} is not a whole number")

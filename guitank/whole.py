@@ -1,27 +1,47 @@
-"""Whole-circuit transients: power-up, enable and the measurements on them."""
+"""Whole-circuit transients and the measurements on them."""
 
 import sys
 
 import numpy as np
 
-from guitank import measure, simulate
+from guitank import measure, simulate, trim
 
-POWER_UP = 3e-6
-POWER_UP_STEP = 1e-9
 STEP = 10e-12
-KICK = 2e-3
-KICK_DELAY = 15e-9
+RAMP = 200e-9
+COARSE_STEP = 1e-9
+COARSE_STOP = 5e-6
+EDGE = 100e-12
 THRESHOLD = 0.4
-SETTLED_VOLTS = 2e-3
+SETTLED_VOLTS = 1e-3
+SETTLED_FRACTION = 0.01
+HARMONIC_CYCLES = 40
 
-SEQUENCES = {
-    # enable, disable and enable again
-    "function": {"ten1": 5e-9, "tdis": 125e-9, "ten2": 155e-9, "tstop": 310e-9},
-    # one enable
-    "settled": {"ten1": 5e-9, "tdis": 1e-6, "ten2": 1.1e-6, "tstop": 160e-9},
-}
+# a 40 ps triangle of 40 uA is 0.8 fC, about 0.5 mV on a drain
+KICK_DELAY = 3e-9
+KICK_WIDTH = 40e-12
+KICK = 40e-6
+
+# settled runs enable shortly after the operating point
+ENABLE = 2e-9
+SETTLED_STOP = 300e-9
+
+# function run, counted from the enable that follows the power-up
+FIRST_ON = 300e-9
+OFF = 30e-9
+SECOND_ON = 150e-9
+
+BIAS_STARTED_UA = 50.0
+FILTER_MATCH_MV = 1.0
 
 STRESS_NODES = sorted({node for nodes in simulate.CORE_DEVICES.values() for node in nodes if node != "0"})
+TAIL = "@m.xguitank.xcore.xtail.msky130_fd_pr__nfet_01v8[id]"
+PASS = "@m.xguitank.xregulator.xpass.msky130_fd_pr__pfet_01v8"
+PROBES = {"headroom": (f"{PASS}[vds] {PASS}[vdsat]", f"abs({PASS}[vds]) - abs({PASS}[vdsat])")}
+
+OPERATING_CHECKS = {
+    "op_itest_ua": "i(vtester) * 1e6",
+    "op_filter_mv": "(v(xguitank.xcore.filtered) - v(xguitank.itail)) * 1e3",
+}
 
 # ports of the top level keep the fixture's names, inner nets carry the instance name
 TOP_PORTS = {"vdd", "vref", "en", "itest", "outp", "outn"}
@@ -31,108 +51,113 @@ def vector(node):
     return f"v({node})" if node in TOP_PORTS else f"v(xguitank.{node})"
 
 
-def raw_name(node):
-    return node if node in TOP_PORTS else f"xguitank.{node}"
+def pwl(name, nodes, points):
+    return f"{name} {nodes} pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def parameters(held, vsupply, code, trim, timing):
-    values = {
-        "held": held, "vsupply": vsupply, "code": code, "trim": trim,
-        "tramp": 200e-9, "ten1": timing["ten1"], "tdis": timing["tdis"], "ten2": timing["ten2"],
-        "tkick1": timing["ten1"] + KICK_DELAY, "tkick2": timing["ten2"] + KICK_DELAY, "kick": KICK,
-    }
-    return {key: f"{value:.6g}" for key, value in values.items()}
+def enable_source(vsupply, edges, early=False):
+    """en at vdd level, toggled at each edge; early holds it high through the supply ramp."""
+    points = [(0.0, 0.0), (RAMP, vsupply)] if early else [(0.0, 0.0)]
+    level = vsupply if early else 0.0
+    for edge in edges:
+        points += [(edge, level), (edge + EDGE, vsupply - level)]
+        level = vsupply - level
+    return pwl("venable", "enable 0", points)
 
 
-def power_up(env, directory, name, vsupply, code, trim):
-    """Supply ramp with the core disabled; returns the end state and the stress waves.
+def kick_source(times):
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time, 0.0), (time + KICK_WIDTH / 2, KICK), (time + KICK_WIDTH, 0.0)]
+    return pwl("ikick", "0 xguitank.drainp", points)
 
-    This part runs at a coarse step because nothing oscillates.  The whole
-    circuit costs about 2.5 ms a time point, so the enable sequence continues
-    from its last node voltages instead of carrying the fine step through the
-    microseconds that the bias and the regulator need to settle.
+
+def transient(env, directory, name, vsupply, code, trim_code, sources, stop, step=STEP,
+              held=1, probes=(), checks=None):
+    """One whole-circuit transient; returns the waveforms and, with checks, the operating point values.
+
+    held = 1 starts every source at its final level from a solved operating
+    point; held = 0 ramps the supply from zero, so the only operating point is
+    the unpowered one at time zero.
     """
-    timing = {"ten1": 2 * POWER_UP, "tdis": 3 * POWER_UP, "ten2": 4 * POWER_UP}
-    raw = f"{name}_power_up.raw"
-    control = ["set filetype=binary", f"tran {POWER_UP_STEP:g} {POWER_UP:g} 0 {POWER_UP_STEP:g}", f"write {raw}"]
-    deck = simulate.whole_circuit(env["header"], env["netlist"],
-                                  parameters(0, vsupply, code, trim, timing), control)
-    simulate.run(directory, f"{name}_power_up", deck)
-    names, kinds, data = measure.read_raw(directory / raw)
-    index = {variable: column for column, variable in enumerate(names)}
-    # device-internal nodes (names with #) are left to the operating point
-    state = {variable[2:-1]: data[-1, column] for variable, column in index.items()
-             if kinds[column] == "voltage" and variable.startswith("v(") and "#" not in variable}
-    time = data[:, index["time"]]
-    waves = {"time": time}
-    for node in STRESS_NODES:
-        key = f"v({raw_name(node)})"
-        if key not in index:
-            raise measure.MeasurementError(f"power-up run has no node {key}")
-        waves[node] = data[:, index[key]]
-    vtank = data[:, index["v(xguitank.vtank)"]]
-    late = time >= time[-1] - 200e-9
-    drift = float(vtank[late].max() - vtank[late].min())
-    return state, waves, drift
-
-
-def nodesets(state):
-    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items())]
-
-
-PASS = "@m.xguitank.xregulator.xpass.msky130_fd_pr__pfet_01v8"
-PROBES = {"headroom": (f"{PASS}[vds] {PASS}[vdsat]", f"abs({PASS}[vds]) - abs({PASS}[vdsat])")}
-
-
-def oscillate(env, directory, name, sequence, vsupply, code, trim, state, probes=()):
-    """Enable sequence from the settled state; returns the waveforms by name."""
-    timing = SEQUENCES[sequence]
+    checks = checks or {}
     data = f"{name}.txt"
     nodes = " ".join(vector(node) for node in STRESS_NODES)
     saved = " ".join(PROBES[probe][0] for probe in probes)
-    control = [
-        "set numdgt=7",
-        f"save v(outp) v(outn) i(vsupply) i(vreference) v(xguitank.vtank) {nodes} {saved}",
-        f"tran {STEP:g} {timing['tstop']:g} 0 {STEP:g}",
+    control = ["set numdgt=7"]
+    if checks:
+        control += ["op", *[f"let {key} = {expression}" for key, expression in checks.items()],
+                    *[f'echo "{key} = $&{key}"' for key in checks]]
+    control += [
+        f"save v(outp) v(outn) i(vsupply) i(vreference) v(xguitank.vtank) {nodes} {TAIL} {saved}",
+        f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
         "let out = v(outp)-v(outn)",
         "let isupply = -i(vsupply)",
         "let ireference = -i(vreference)",
+        f"let tailcurrent = {TAIL}",
         *[f"let {probe} = {PROBES[probe][1]}" for probe in probes],
-        f"wrdata {data} out isupply ireference v(xguitank.vtank) {nodes} {' '.join(probes)}",
+        f"wrdata {data} out isupply ireference v(xguitank.vtank) tailcurrent {nodes} {' '.join(probes)}",
     ]
+    values = {"held": held, "vsupply": vsupply, "code": code, "trim": trim_code, "tramp": RAMP}
     deck = simulate.whole_circuit(env["header"], env["netlist"],
-                                  parameters(1, vsupply, code, trim, timing), control,
-                                  extra=nodesets(state))
-    simulate.run(directory, name, deck)
-    names = ["out", "isupply", "ireference", "vtank"] + STRESS_NODES + list(probes)
+                                  {key: f"{value:.6g}" for key, value in values.items()}, control,
+                                  extra=sources)
+    output = simulate.run(directory, name, deck)
+    names = ["out", "isupply", "ireference", "vtank", "tailcurrent"] + STRESS_NODES + list(probes)
     columns = measure.read_columns(directory / data, names)
     columns["time"] = columns.pop("scale")
-    start = columns["vtank"][0]
-    if abs(start - state["xguitank.vtank"]) > SETTLED_VOLTS:
+    return columns, {key: trim.read_value(output, key) for key in checks}
+
+
+def settled(env, directory, name, vsupply, code, trim_code, stop=SETTLED_STOP, step=STEP,
+            probes=(), sources=()):
+    """Enable from a solved operating point with en low, after checking that state.
+
+    The operating point must show the bias running and the filtered tail gate
+    at its mirror reference, the state that the precharged power-up reaches.
+    """
+    sources = [enable_source(vsupply, [ENABLE]), kick_source([ENABLE + KICK_DELAY]), *sources]
+    waves, values = transient(env, directory, name, vsupply, code, trim_code, sources, stop, step,
+                              probes=probes, checks=OPERATING_CHECKS)
+    if values["op_itest_ua"] < BIAS_STARTED_UA:
         raise measure.MeasurementError(
-            f"{name} starts at vtank {start:.4f} V, not the {state['xguitank.vtank']:.4f} V of its power-up")
-    return columns
+            f"{name}: the bias sits in its zero-current state (itest {values['op_itest_ua']:.2f} uA)")
+    if abs(values["op_filter_mv"]) > FILTER_MATCH_MV:
+        raise measure.MeasurementError(
+            f"{name}: the filtered tail gate is {values['op_filter_mv']:.3f} mV off its mirror reference")
+    print(f"{name}: operating point itest {values['op_itest_ua']:.2f} uA, filtered tail gate "
+          f"{values['op_filter_mv']:.4f} mV from the mirror", file=sys.stderr)
+    return waves
 
 
-def run(env, directory, name, sequence, vsupply, code, trim, probes=()):
-    """Power-up, then the enable sequence; returns both parts' waveforms."""
-    state, first, drift = power_up(env, directory, name, vsupply, code, trim)
-    if drift > SETTLED_VOLTS:
-        raise measure.MeasurementError(f"vtank still moves {drift * 1e3:.1f} mV at the end of power-up")
-    print(f"{name}: power-up ends at vtank {state['xguitank.vtank']:.4f} V, "
-          f"drift {drift * 1e3:.2f} mV in its last 200 ns", file=sys.stderr)
-    second = oscillate(env, directory, name, sequence, vsupply, code, trim, state, probes)
-    return first, second
+def power_up(env, directory, name, vsupply, code, trim_code):
+    """Coarse supply ramp with the core disabled; returns when vtank settles within 1 mV, and its level."""
+    waves, _ = transient(env, directory, f"{name}_power_up", vsupply, code, trim_code,
+                         [enable_source(vsupply, []), kick_source([])], COARSE_STOP, COARSE_STEP, held=0)
+    time, vtank = waves["time"], waves["vtank"]
+    late = time >= time[-1] - 500e-9
+    final = float(vtank[late].mean())
+    if vtank[late].max() - vtank[late].min() > 0.2 * SETTLED_VOLTS:
+        raise measure.MeasurementError(f"{name}: vtank still moves at the end of the power-up")
+    outside = np.nonzero(np.abs(vtank - final) > SETTLED_VOLTS)[0]
+    if outside.size == 0:
+        raise measure.MeasurementError(f"{name}: vtank never left zero")
+    return float(time[outside[-1] + 1]), final
 
 
-def core_stress(*parts):
-    """Worst terminal pair over every part of a run."""
-    worst = (-np.inf, None, None)
-    for waves in parts:
-        result = measure.stress({node: waves[node] for node in STRESS_NODES}, simulate.CORE_DEVICES)
-        if result[0] > worst[0]:
-            worst = result
-    return worst
+def window(waves, enable, stop):
+    """Settled window after an enable: from where vtank and the amplitude have settled to stop."""
+    time = waves["time"]
+    drain = waves["drainp"] - waves["drainn"]
+    begins, swings = measure.cycle_swings(time, drain, enable, stop)
+    crossings = measure.rising_crossings(time, drain, enable, stop)
+    levels = measure.cycle_means(time, waves["vtank"], crossings)
+    start = measure.settled_start(begins, swings, levels, SETTLED_VOLTS, SETTLED_FRACTION)
+    inside = begins >= start
+    return start, {
+        "vtank_drift_mv": float(np.ptp(levels[inside]) * 1e3),
+        "amplitude_drift_pct": float(np.ptp(swings[inside]) / swings[inside].mean() * 100),
+    }
 
 
 def oscillation(waves, start, stop, vsupply, vref):
@@ -146,6 +171,54 @@ def oscillation(waves, start, stop, vsupply, vref):
         "power": power,
         "vtank": measure.mean(time, waves["vtank"], start, stop),
     }
+
+
+def settled_oscillation(waves, enable, stop, vsupply, vref, name):
+    start, drifts = window(waves, enable, stop)
+    result = oscillation(waves, start, stop, vsupply, vref)
+    result.update(drifts, start=start)
+    print(f"{name}: window opens {(start - enable) * 1e9:.1f} ns after the enable, vtank drift "
+          f"{drifts['vtank_drift_mv']:.3f} mV, amplitude drift {drifts['amplitude_drift_pct']:.3f}% over it",
+          file=sys.stderr)
+    return result
+
+
+def kick_size(waves, kick):
+    """Differential drain excursion in the 200 ps after a kick."""
+    time = waves["time"]
+    drain = waves["drainp"] - waves["drainn"]
+    before = drain[(time >= kick - 1e-9) & (time <= kick)]
+    after = drain[(time >= kick) & (time <= kick + 200e-12)]
+    if before.size == 0 or after.size == 0:
+        raise measure.MeasurementError("no samples around the kick")
+    return float(np.abs(after - before.mean()).max())
+
+
+def tail_step(waves, enable, start, stop):
+    """Tail current after the enable less before it, and the time it takes to settle within 1%."""
+    time, tail = waves["time"], waves["tailcurrent"]
+    before = measure.mean(time, tail, enable - 20e-9, enable)
+    after = measure.mean(time, tail, start, stop)
+    crossings = measure.rising_crossings(time, waves["drainp"] - waves["drainn"], enable, stop)
+    means = measure.cycle_means(time, tail, crossings)
+    outside = np.nonzero(np.abs(means - after) > 0.01 * abs(after))[0]
+    settle = 0.0 if outside.size == 0 else float(crossings[outside[-1] + 1] - enable)
+    return after - before, settle
+
+
+def supply_step(waves, enable, stop):
+    """Largest move of the cycle-averaged vtank after an enable, from its level before."""
+    time = waves["time"]
+    before = measure.mean(time, waves["vtank"], enable - 20e-9, enable)
+    crossings = measure.rising_crossings(time, waves["out"], enable + 1e-9, stop)
+    if crossings.size < 2:
+        crossings = np.linspace(enable, stop, 200)
+    means = measure.cycle_means(time, waves["vtank"], crossings)
+    return float(np.abs(means - before).max())
+
+
+def core_stress(waves):
+    return measure.stress({node: waves[node] for node in STRESS_NODES}, simulate.CORE_DEVICES)
 
 
 def swing_time(waves, enable, stop):

@@ -14,18 +14,21 @@ def main():
     env = simulate.environment()
     directory = env["directory"]
     trim, _ = reference.trim_reference(env, directory)
-    timing = whole.SEQUENCES["settled"]
 
     def frequency(code):
-        _, waves = whole.run(env, directory, f"coverage_{code}", "settled", env["vdd"], code, trim)
-        value = whole.oscillation(waves, timing["ten1"] + 60e-9, timing["tstop"], env["vdd"], env["vref"])["frequency"]
+        name = f"coverage_{code}"
+        waves = whole.settled(env, directory, name, env["vdd"], code, trim)
+        value = whole.settled_oscillation(waves, whole.ENABLE, whole.SETTLED_STOP, env["vdd"], env["vref"],
+                                          name)["frequency"]
         print(f"corner {env['corner']}, code {code}: {value / 1e6:.3f} MHz", file=sys.stderr)
         return value
 
     code, seen = search.search(frequency, TARGET)
-    print(f"searched code {code} after {len(seen)} runs", file=sys.stderr)
+    name, seconds = simulate.longest_run()
+    print(f"searched code {code} after {len(seen)} runs, longest run {name}", file=sys.stderr)
     print(f"f_best_mhz = {seen[code] / 1e6:.3f}")
     print(f"code = {code}")
+    print(f"cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":

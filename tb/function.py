@@ -5,33 +5,75 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from guitank import reference, simulate, whole  # noqa: E402
+import numpy as np  # noqa: E402
+
+from guitank import measure, reference, simulate, whole  # noqa: E402
 
 
 def main():
     env = simulate.environment()
     code = simulate.integer_parameter("code")
+    early = simulate.integer_parameter("early", default=0)
     directory = env["directory"]
+    vsupply = env["vdd"]
 
     trim, untrimmed = reference.trim_reference(env, directory)
-    print(f"corner {env['corner']}, {env['vdd']} V, {env['temperature']} C, code {code}, "
-          f"trim {trim} from {untrimmed:.2f} uA", file=sys.stderr)
+    print(f"corner {env['corner']}, {vsupply} V, {env['temperature']} C, code {code}, "
+          f"trim {trim} from {untrimmed:.2f} uA, en {'high through the ramp' if early else 'low until settled'}",
+          file=sys.stderr)
 
-    power_up, waves = whole.run(env, directory, "function", "function", env["vdd"], code, trim)
-    timing = whole.SEQUENCES["function"]
-    steady = whole.oscillation(waves, timing["ten2"] + 60e-9, timing["tstop"], env["vdd"], env["vref"])
-    first = whole.swing_time(waves, timing["ten1"], timing["tdis"])
-    second = whole.swing_time(waves, timing["ten2"], timing["tstop"])
-    stress, device, terminals = whole.core_stress(power_up, waves)
-    print(f"vtank {steady['vtank']:.4f} V, swing time {first * 1e9:.2f} and {second * 1e9:.2f} ns, "
-          f"stress on {device} {terminals[0]}-{terminals[1]}", file=sys.stderr)
+    # enable as soon as vtank has settled within 1 mV, as a coarse run of the same ramp finds it
+    settle, vtank_final = whole.power_up(env, directory, "function", vsupply, code, trim)
+    first = settle + 10e-9
+    disable = first + whole.FIRST_ON
+    second = disable + whole.OFF
+    stop = second + whole.SECOND_ON
+    edges = [disable, second] if early else [first, disable, second]
+    sources = [whole.enable_source(vsupply, edges, early),
+               whole.kick_source([first + whole.KICK_DELAY, second + whole.KICK_DELAY])]
+    waves, _ = whole.transient(env, directory, "function", vsupply, code, trim, sources, stop, held=0)
+
+    time = waves["time"]
+    stop = float(time[-1])
+    at_enable = float(np.interp(first, time, waves["vtank"]))
+    if abs(at_enable - vtank_final) > whole.SETTLED_VOLTS:
+        raise measure.MeasurementError(
+            f"vtank is {at_enable:.4f} V at the enable, not within 1 mV of its settled {vtank_final:.4f} V")
+    print(f"vtank settles within 1 mV {settle * 1e6:.3f} us after the ramp starts, at {vtank_final:.4f} V; "
+          f"{at_enable:.4f} V at the enable", file=sys.stderr)
+
+    steady = whole.settled_oscillation(waves, first, disable, vsupply, env["vref"], "first enable")
+    swing_first = whole.swing_time(waves, first, disable)
+    swing_second = whole.swing_time(waves, second, stop)
+    stress, device, terminals = whole.core_stress(waves)
+    ratio, phase = measure.third_harmonic(time, waves["drainp"] - waves["drainn"],
+                                          disable - whole.HARMONIC_CYCLES / steady["frequency"] - 1e-9,
+                                          steady["frequency"], whole.HARMONIC_CYCLES)
+    step, step_settle = whole.tail_step(waves, first, steady["start"], disable)
+    vtank_step = max(whole.supply_step(waves, first, disable), whole.supply_step(waves, second, stop))
+    kick = whole.kick_size(waves, first + whole.KICK_DELAY)
+    name, seconds = simulate.longest_run()
+    print(f"swing time {swing_first * 1e9:.2f} and {swing_second * 1e9:.2f} ns, stress on {device} "
+          f"{terminals[0]}-{terminals[1]}, kick {kick * 1e3:.3f} mV, longest run {name}", file=sys.stderr)
 
     print(f"f_mhz = {steady['frequency'] / 1e6:.3f}")
     print(f"swing_mvpp = {steady['swing'] * 1e3:.1f}")
-    print(f"t_swing_ns = {max(first, second) * 1e9:.2f}")
+    print(f"t_swing_ns = {max(swing_first, swing_second) * 1e9:.2f}")
     print(f"power_mw = {steady['power'] * 1e3:.3f}")
     print(f"stress_v = {stress:.4f}")
+    print(f"h3_ratio = {ratio:.4f}")
+    print(f"h3_phase_deg = {phase:.1f}")
+    print(f"tail_step_ua = {step * 1e6:.2f}")
+    print(f"tail_settle_ns = {step_settle * 1e9:.1f}")
+    print(f"vtank_step_mv = {vtank_step * 1e3:.3f}")
+    print(f"vtank_drift_mv = {steady['vtank_drift_mv']:.3f}")
+    print(f"amplitude_drift_pct = {steady['amplitude_drift_pct']:.3f}")
+    print(f"kick_mv = {kick * 1e3:.3f}")
+    print(f"cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.MeasurementError as error:
+        raise SystemExit(f"function: {error}")

@@ -1,6 +1,7 @@
 guitank phase noise estimate from .noise and leeson's equation
 .include cir/bank.spice
 .include cir/core.spice
+.include cir/pair.spice
 .include cir/buffer.spice
 .include cir/transformer.spice
 .include cir/wires.spice

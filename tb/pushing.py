@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from guitank import reference, simulate, whole  # noqa: E402
+from guitank import measure, reference, simulate, whole  # noqa: E402
 
 SUPPLIES = (1.62, 1.98)
 
@@ -15,29 +15,37 @@ def main():
     code = simulate.integer_parameter("code")
     directory = env["directory"]
 
-    trim, untrimmed = reference.trim_reference(env, directory)
-    timing = whole.SEQUENCES["settled"]
-    start, stop = timing["ten1"] + 60e-9, timing["tstop"]
+    trim, _ = reference.trim_reference(env, directory)
 
-    frequencies = {}
+    results = {}
     for vsupply in SUPPLIES:
         name = f"pushing_{vsupply:.2f}".replace(".", "p")
         probes = ("headroom",) if vsupply == SUPPLIES[0] else ()
-        _, waves = whole.run(env, directory, name, "settled", vsupply, code, trim, probes=probes)
-        steady = whole.oscillation(waves, start, stop, vsupply, env["vref"])
-        frequencies[vsupply] = steady["frequency"]
+        waves = whole.settled(env, directory, name, vsupply, code, trim, probes=probes)
+        steady = whole.settled_oscillation(waves, whole.ENABLE, whole.SETTLED_STOP, vsupply, env["vref"], name)
+        results[vsupply] = steady
         if probes:
-            headroom = float(waves["headroom"][(waves["time"] >= start) & (waves["time"] <= stop)].min())
+            inside = (waves["time"] >= steady["start"]) & (waves["time"] <= whole.SETTLED_STOP)
+            headroom = float(waves["headroom"][inside].min())
         print(f"corner {env['corner']}, {env['temperature']} C, {vsupply} V, code {code}, trim {trim}: "
               f"{steady['frequency'] / 1e6:.4f} MHz, vtank {steady['vtank']:.5f} V", file=sys.stderr)
 
-    print(f"pass device vsd - vdsat at {SUPPLIES[0]} V, least while oscillating: {headroom * 1e3:.1f} mV",
-          file=sys.stderr)
+    low, high = (results[vsupply] for vsupply in SUPPLIES)
+    delta = abs(high["frequency"] - low["frequency"])
+    name, seconds = simulate.longest_run()
+    print(f"pass device vsd - vdsat at {SUPPLIES[0]} V, least while oscillating: {headroom * 1e3:.1f} mV; "
+          f"longest run {name}", file=sys.stderr)
 
-    delta = abs(frequencies[SUPPLIES[1]] - frequencies[SUPPLIES[0]])
     print(f"delta_f_mhz = {delta / 1e6:.4f}")
+    print(f"delta_vtank_mv = {(high['vtank'] - low['vtank']) * 1e3:.3f}")
     print(f"pass_headroom_mv = {headroom * 1e3:.1f}")
+    print(f"vtank_drift_mv = {max(low['vtank_drift_mv'], high['vtank_drift_mv']):.3f}")
+    print(f"amplitude_drift_pct = {max(low['amplitude_drift_pct'], high['amplitude_drift_pct']):.3f}")
+    print(f"cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.MeasurementError as error:
+        raise SystemExit(f"pushing: {error}")

@@ -1,6 +1,13 @@
 regulator loop gain, core off (en=0) or on (en=1)
 
 .include cir/regulator.spice
+.include cir/core.spice
+.include cir/pair.spice
+.include cir/bank.spice
+.include cir/buffer.spice
+.include cir/transformer.spice
+.include cir/wires.spice
+.include tb/divider.spice
 
 .param en=1
 
@@ -15,14 +22,9 @@ xbiasd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 
 xbiaso ireg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xreg vdd 0 vref ireg vtank regulator
+iinject 0 vtank dc 0 ac 0
 
-* the loads as the macro has them: core, bank, buffer and transformer at their operating point
-.include cir/core.spice
-.include cir/bank.spice
-.include cir/buffer.spice
-.include cir/transformer.spice
-.include cir/wires.spice
-.include tb/divider.spice
+* macro loads at their operating point, bank at the middle code
 vreference reference 0 {vref}
 rreference reference vbias 100
 vcode4 code4 0 {vdd}
@@ -30,7 +32,8 @@ vcodelow codelow 0 0
 venable enable 0 {en*vdd}
 renable enable en 1k
 iitail vdd itail 100u
-xcore 0 vbias itail en drainp drainn gatep gaten vgate core
+xcore vdd 0 vtank vbias itail en tail steer drainp drainn vgate core
+xpair 0 vtank vgate tail steer drainp drainn gatep gaten pair
 xbank 0 vtank vbias gatep gaten codelow codelow codelow codelow code4 bank
 xbuffer vtank 0 gatep gaten outp outn buffer
 xtransformer drainp drainn vtank gatep gaten vgate transformer
@@ -40,15 +43,43 @@ xdivider divider_supply 0 outp outn divider_input
 
 .control
 set num_threads=1
-save vtank xreg.fb xreg.refint
+save vtank steer i(vdd) xreg.gate
 op
-print v(vtank)
-ac dec 100 10 10G
+let vout = v(vtank)
+let vsteer = v(steer)
+let isupply = -1000 * i(vdd)
+echo "vtank, steer (V): $&vout $&vsteer"
+echo "supply current (mA): $&isupply"
 
-* vtank returns to the ota with unity gain and refint, behind the soft-start filter, reaches only the ota gate,
-* so T = H / (1 - H) with H taken from the ota input
-let h = v(xreg.fb) / v(xreg.refint)
-let t = h / (1 - h)
+* loop gain from two drives, because the ports leave no wire of the loop outside the cell to break
+* with the reference driven, nothing enters the vtank side but the pass gate, so vtank / gate is the pass stage with its loads
+* with a current into vtank, nothing enters the ota but vtank, so gate / vtank is the ota
+* the product is the loop gain cut at the pass gate, and 1 + T vanishes exactly at the closed-loop poles
+ac dec 100 10 10G
+let pass = v(vtank) / v(xreg.gate)
+
+* vtank pole, where the pass stage falls 3 dB below its low-frequency gain
+let passmag = db(pass)
+let passfreq = real(frequency)
+let fpole = 0
+let k = 0
+while k < length(passmag) - 1
+  if passmag[k + 1] <= passmag[0] - 3
+    let x = (passmag[0] - 3 - passmag[k]) / (passmag[k + 1] - passmag[k])
+    let fpole = exp(ln(passfreq[k]) + x * (ln(passfreq[k + 1]) - ln(passfreq[k])))
+    break
+  end
+  let k = k + 1
+end
+if fpole > 0
+  let fpolemhz = fpole / 1e6
+  echo "vtank_pole_mhz = $&fpolemhz"
+end
+
+alter vsrc acmag = 0
+alter iinject acmag = 1
+ac dec 100 10 10G
+let t = -ac1.pass * v(xreg.gate) / v(vtank)
 let mag = db(t)
 let ph = 180 / pi * cph(t)
 let freq = real(frequency)
@@ -87,9 +118,10 @@ while k < n - 1
 end
 
 let dcgain = mag[0]
-echo "dc loop gain (dB): $&dcgain"
+echo "dc_loop_gain_db = $&dcgain"
 if fu > 0
-  echo "unity-gain crossover (Hz): $&fu"
+  let fumhz = fu / 1e6
+  echo "crossover_mhz = $&fumhz"
   echo "phase_margin_deg = $&pm"
 else
   * no crossing: stop with an error so the run is void

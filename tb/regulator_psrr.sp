@@ -2,7 +2,7 @@ regulator supply rejection, line regulation and pass device headroom
 
 .include cir/regulator.spice
 
-* supply with the ripple source, reference
+* supply with the ripple source, reference through its source impedance
 vdd vdd 0 dc {vdd} ac 1
 vsrc vsrc 0 {vref}
 rsrc vsrc vref 1k
@@ -14,7 +14,7 @@ xbiaso ireg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 p
 
 xreg vdd 0 vref ireg vtank regulator
 
-* core tail as a current source, buffer as 600 ohm and 2 pF
+* core tail as a current source, running buffer as 600 ohm and 2 pF
 * 3.9 mA here with the buffer and the bleeder makes the 6 mA largest load
 itail vtank 0 dc 3.9m
 rbuf vtank 0 600
@@ -22,7 +22,7 @@ cbuf vtank 0 2p
 
 .control
 set num_threads=1
-save vtank vdd @m.xreg.xpass.msky130_fd_pr__pfet_01v8[vds] @m.xreg.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+save vtank vdd vsrc xreg.tail xreg.first xreg.gate i(vdd) @m.xreg.xpass.msky130_fd_pr__pfet_01v8[vds] @m.xreg.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 
 * pass device headroom at 6 mA and the corner supply
 op
@@ -30,7 +30,11 @@ let vsd = abs(@m.xreg.xpass.msky130_fd_pr__pfet_01v8[vds])
 let vsat = abs(@m.xreg.xpass.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = 1000 * (vsd - vsat)
 let vout = v(vtank)
+let vtail = v(xreg.tail)
+let vfirst = v(xreg.first)
+let vgate = v(xreg.gate)
 echo "vtank at 6 mA (V): $&vout"
+echo "ota tail, first stage and pass gate (V): $&vtail $&vfirst $&vgate"
 echo "pass vsd and vdsat (V): $&vsd $&vsat"
 echo "dropout_margin_mv = $&margin"
 
@@ -43,8 +47,18 @@ dc vdd 1.62 1.98 0.36
 let line3 = 1000 * abs(v(vtank)[1] - v(vtank)[0])
 echo "line_3ma_mv = $&line3"
 
-* rejection with the core on, 5.2 mA
+* settled level and own current with the core on, 5.2 mA
+* the regulator's current is the supply current less the load, the bleeder included and the bench mirror's diode left out
 alter itail dc = 3.1m
+op
+let error = 1000 * (v(vtank) - v(vsrc))
+let quiescent = 1e6 * (-i(vdd) - 3.1m - v(vtank) / 600 - 20u)
+let vtail = v(xreg.tail)
+echo "vtank_error_mv = $&error"
+echo "ota_tail_v = $&vtail"
+echo "quiescent_ua = $&quiescent"
+
+* rejection with the core on
 ac dec 20 10 100meg
 let rej = -db(v(vtank) / v(vdd))
 let rejdc = rej[0]

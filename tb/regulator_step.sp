@@ -1,87 +1,98 @@
-regulator enable and disable steps of the core with the real tank loads
+regulator 100 uA load step with the running and the idle buffer load
 
 .include cir/regulator.spice
 
-* steady supply, reference through its source impedance
+* supply, reference through its source impedance
 vdd vdd 0 {vdd}
 vsrc vsrc 0 {vref}
 rsrc vsrc vref 1k
+rsrcidle vsrc vrefidle 1k
 
-* ireg from a pmos mirror, as the bias block feeds it
-ibias pbias 0 20u
-xbiasd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ireg from a pmos mirror, one output a regulator
+ibias pbias 0 40u
+xbiasd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xbiaso ireg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbiasoidle iregidle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* running buffer (2 mS), core tail as a current sink
 xreg vdd 0 vref ireg vtank regulator
+rbuf vtank 0 500
+cbuf vtank 0 2p
+itail vtank 0 3.1m
+istep vtank 0 pulse(0 100u 1u 10n 10n 4u 1)
 
-* macro loads: core, bank at the middle code, buffer, transformer, wiring and divider input
-.include cir/core.spice
-.include cir/bank.spice
-.include cir/buffer.spice
-.include cir/transformer.spice
-.include cir/wires.spice
-.include tb/divider.spice
-vreference reference 0 {vref}
-rreference reference vbias 100
-vcode4 code4 0 {vdd}
-vcodelow codelow 0 0
-iitail vdd itail 100u
-xcore 0 vbias itail en drainp drainn gatep gaten vgate core
-xbank 0 vtank vbias gatep gaten codelow codelow codelow codelow code4 bank
-xbuffer vtank 0 gatep gaten outp outn buffer
-xtransformer drainp drainn vtank gatep gaten vgate transformer
-xwires 0 drainp drainn gatep gaten vtank outp outn wires
-vdivider divider_supply 0 1.2
-xdivider divider_supply 0 outp outn divider_input
-
-* enable at 100 ns, kick at 115 ns, disable at 250 ns
-venable enable 0 pwl(0 0 100n 0 100.1n {vdd} 250n {vdd} 250.1n 0)
-renable enable en 1k
-ikick 0 drainp pulse(0 2m 115n 10p 10p 40p 1)
+* idle buffer at its trip point (10 mS)
+xregidle vdd 0 vrefidle iregidle vtankidle regulator
+rbufidle vtankidle 0 100
+cbufidle vtankidle 0 2p
+itailidle vtankidle 0 3.1m
+istepidle vtankidle 0 pulse(0 100u 1u 10n 10n 4u 1)
 
 .control
 set num_threads=1
-save vtank i(vdd)
+save vtank vtankidle
+tran 0.2n 9u 0 0.2n
 
-* the operating point must be the running state, vtank near vref and the regulator drawing current
-op
-let vop = v(vtank)
-let iop = -1000 * i(vdd)
-echo "operating point vtank (V): $&vop"
-echo "operating point supply current (mA): $&iop"
-
-tran 10p 350n 0 10p
-
-* settled levels before the enable edge and late in the enabled interval
-meas tran vbefore avg v(vtank) from=80n to=100n
-meas tran venabled avg v(vtank) from=230n to=250n
-meas tran vlow min v(vtank) from=100n to=250n
-meas tran vhigh max v(vtank) from=250n to=350n
-meas tran vlate avg v(vtank) from=330n to=350n
-meas tran ibefore avg i(vdd) from=80n to=100n
-meas tran ienabled avg i(vdd) from=230n to=250n
-
-* the disabled state is the one before the enable edge, so the overshoot is taken from vbefore
-let droop = 1000 * (vbefore - vlow)
-let overshoot = 1000 * (vhigh - vbefore)
-
-* last excursion beyond 5 mV of the enabled level, from the enable edge
-let inside = (time gt 100n) * (time lt 250n)
-let excursion = inside * (abs(v(vtank) - venabled) gt 5m)
-let recover = (vecmax(time * excursion) - 100n) * 1e9
-if recover < 0
-  let recover = 0
+* overshoot is the second extremum of the deviation from the final value over the first
+* both edges of both loads, the worst is printed
+let worst = 0
+let settlerun = 0
+let settleidle = 0
+let side = 0
+while side < 2
+  if side = 0
+    let vout = v(vtank)
+  else
+    let vout = v(vtankidle)
+  end
+  let edge = 0
+  while edge < 2
+    let start = 1u + 4u * edge
+    let window = (time gt start) * (time lt start + 4u)
+    let tail = (time gt start + 3.8u) * (time lt start + 4u)
+    let final = mean(vout * tail) / mean(tail)
+    let deviation = (vout - final) * window
+    let first = vecmin(deviation)
+    if abs(vecmax(deviation)) > abs(first)
+      let first = vecmax(deviation)
+    end
+    let direction = 1
+    if first < 0
+      let direction = -1
+    end
+    let tfirst = vecmax(time * window * (abs(deviation - first) lt 1e-9))
+    let later = window * (time gt tfirst)
+    let second = -vecmin(deviation * later * direction)
+    let ratio = 100 * second / abs(first)
+    if ratio < 0
+      let ratio = 0
+    end
+    let excursion = window * (abs(deviation) gt 1m)
+    let settle = (vecmax(time * excursion) - start) * 1e9
+    if settle < 0
+      let settle = 0
+    end
+    let deviationmv = 1000 * first
+    echo "load $&side edge $&edge: first deviation (mV) $&deviationmv, overshoot (%) $&ratio, settling to 1 mV (ns) $&settle"
+    if ratio > worst
+      let worst = ratio
+    end
+    if side = 0
+      if settle > settlerun
+        let settlerun = settle
+      end
+    else
+      if settle > settleidle
+        let settleidle = settle
+      end
+    end
+    let edge = edge + 1
+  end
+  let side = side + 1
 end
-
-let ioff = -1000 * ibefore
-let ion = -1000 * ienabled
-let vdrift = 1000 * (vlate - vbefore)
-echo "supply current disabled and enabled (mA): $&ioff $&ion"
-echo "vtank disabled, enabled (V): $&vbefore $&venabled"
-echo "vtank 80 ns after the disable edge minus disabled level (mV): $&vdrift"
-echo "droop_mv = $&droop"
-echo "recover_ns = $&recover"
-echo "overshoot_mv = $&overshoot"
+echo "overshoot_pct = $&worst"
+echo "settle_running_ns = $&settlerun"
+echo "settle_idle_ns = $&settleidle"
 .endc
 
 .end

@@ -2,6 +2,7 @@
 * parameters: code enable
 * the core is biased at balance from a bench tail current, with the bank,
 * the buffer and its divider load, the transformer and the estimated wires
+vsupply vdd 0 {vdd}
 vtank vtank 0 1.2
 vreference reference 0 {vref}
 rreference reference vref 100
@@ -12,7 +13,8 @@ vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 itail 0 itail 100u
 ven en 0 {enable*vdd}
-xcore 0 vref itail en drainp drainn gatep gaten vgate core
+xcore vdd 0 vtank vref itail en tail steer drainp drainn vgate core
+xpair 0 vtank vgate tail steer drainp drainn gatep gaten pair
 xtankbank 0 vtank vref gatep gaten code0 code1 code2 code3 code4 bank
 xbuffer vtank 0 gatep gaten outp outn buffer
 xtransformer drainp drainn vtank gatep gaten vgate transformer

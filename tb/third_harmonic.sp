@@ -1,6 +1,7 @@
 guitank open-loop gain at the carrier and at the second impedance peak
 .include cir/bank.spice
 .include cir/core.spice
+.include cir/pair.spice
 .include cir/buffer.spice
 .include cir/transformer.spice
 .include cir/wires.spice
@@ -27,7 +28,7 @@ meas ac z21_second find transfer at=f_second
 alterparam enable=1
 reset
 op
-let gm = @m.xcore.xpairp.msky130_fd_pr__nfet_01v8[gm]
+let gm = @m.xpair.xpairp.msky130_fd_pr__nfet_01v8[gm]
 let ratio = ac1.f_second/ac1.f_carrier
 let loop_carrier = gm/2*ac1.z21_carrier
 let loop_second = gm/2*ac1.z21_second

@@ -1,6 +1,6 @@
 * whole-circuit fixture
-* parameters: held vsupply tramp code trim ten1 tdis ten2 tkick1 tkick2 kick
-* held = 1 starts every source at its final level, for a run that continues a settled power-up
+* parameters: held vsupply tramp code trim
+* held = 1 starts every source at its final level, for a run from a solved operating point
 
 * dirty rail through the package and board impedance
 vsupply rail 0 pwl(0 {held*vsupply} {tramp} {vsupply})
@@ -14,8 +14,7 @@ vtester tester 0 0.9
 rtester tester itest 10
 vdivider divider_supply 0 1.2
 
-* logic inputs at vdd level with 100 ps edges through 1 kohm
-venable enable 0 pwl(0 0 {ten1} 0 {ten1+100p} {vsupply} {tdis} {vsupply} {tdis+100p} 0 {ten2} 0 {ten2+100p} {vsupply})
+* logic inputs at vdd level through 1 kohm
 renable enable en 1k
 vcode0 code_level0 0 pwl(0 {held*vsupply*(floor(code/1)-2*floor(code/2))} {tramp} {vsupply*(floor(code/1)-2*floor(code/2))})
 vcode1 code_level1 0 pwl(0 {held*vsupply*(floor(code/2)-2*floor(code/4))} {tramp} {vsupply*(floor(code/2)-2*floor(code/4))})
@@ -38,6 +37,3 @@ rtrim3 trim_level3 trim3 1k
 
 xguitank vdd 0 vref en code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 itest outp outn guitank
 xdivider divider_supply 0 outp outn divider_input
-
-* broadband kick into one drain after each enable, 40 ps wide
-ikick 0 xguitank.drainp pwl(0 0 {tkick1} 0 {tkick1+20p} {kick} {tkick1+40p} 0 {tkick2} 0 {tkick2+20p} {kick} {tkick2+40p} 0)

@@ -165,3 +165,103 @@ def test_read_columns():
 def test_read_columns_rejects_bad_files(name):
     with pytest.raises(measure.MeasurementError):
         measure.read_columns(CASES / name, ["a", "b"])
+
+
+def test_cycle_means_of_a_sine_on_a_level():
+    time, signal = sine()
+    crossings = measure.rising_crossings(time, signal, 1e-9, 140e-9)
+    means = measure.cycle_means(time, 1.2 + signal, crossings)
+    assert np.allclose(means, 1.2, atol=1e-4)
+
+
+def test_cycle_means_follow_a_step():
+    time, signal = sine()
+    crossings = measure.rising_crossings(time, signal, 1e-9, 140e-9)
+    means = measure.cycle_means(time, np.where(time < 70e-9, 1.0, 3.0), crossings)
+    assert means[0] == pytest.approx(1.0) and means[-1] == pytest.approx(3.0)
+
+
+def settling_cycles(amplitude_time, level_time):
+    begins = np.arange(400) / CARRIER
+    amplitudes = 1.0 - 0.5 * np.exp(-begins / amplitude_time)
+    levels = 1.2 + 0.02 * np.exp(-begins / level_time)
+    return begins, amplitudes, levels
+
+
+def test_settled_start_waits_for_the_amplitude():
+    # 1% of a 0.5 decay takes ln(50) time constants
+    begins, amplitudes, levels = settling_cycles(10e-9, 1e-9)
+    start = measure.settled_start(begins, amplitudes, levels)
+    assert start == pytest.approx(10e-9 * math.log(50), abs=1 / CARRIER)
+
+
+def test_settled_start_waits_for_the_supply():
+    # 1 mV of a 20 mV decay takes ln(20) time constants
+    begins, amplitudes, levels = settling_cycles(1e-9, 20e-9)
+    start = measure.settled_start(begins, amplitudes, levels)
+    assert start == pytest.approx(20e-9 * math.log(20), abs=1 / CARRIER)
+
+
+def test_settled_start_fails_while_still_moving():
+    begins, amplitudes, levels = settling_cycles(1e-9, 1e-9)
+    levels = levels + 0.05 * begins / begins[-1]
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_start(begins, amplitudes, levels)
+
+
+def test_settled_start_rejects_a_short_record():
+    begins, amplitudes, levels = settling_cycles(1e-9, 1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_start(begins[:60], amplitudes[:60], levels[:60])
+
+
+@pytest.mark.parametrize("ratio, phase", [(0.1, 180.0), (0.25, 110.0), (0.05, -60.0)])
+def test_third_harmonic_ratio_and_phase(ratio, phase):
+    time = np.arange(0, 30e-9, 1e-12)
+    omega = 2 * math.pi * CARRIER
+    # a fundamental at 40 degrees moves the reference of the third by 120
+    signal = np.cos(omega * time + math.radians(40)) \
+        + ratio * np.cos(3 * omega * time + math.radians(phase + 120))
+    found_ratio, found_phase = measure.third_harmonic(time, signal, 2e-9, CARRIER, 40)
+    assert found_ratio == pytest.approx(ratio, rel=1e-3)
+    assert (found_phase - phase + 180) % 360 - 180 == pytest.approx(0, abs=0.2)
+
+
+def test_flattened_top_reads_180_degrees():
+    time = np.arange(0, 30e-9, 1e-12)
+    wave = np.clip(1.3 * np.sin(2 * math.pi * CARRIER * time), -1, 1)
+    _, phase = measure.third_harmonic(time, wave, 2e-9, CARRIER, 40)
+    assert abs(phase) == pytest.approx(180.0, abs=0.5)
+
+
+def test_third_harmonic_needs_points():
+    time = np.arange(0, 30e-9, 50e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.third_harmonic(time, np.sin(2 * math.pi * CARRIER * time), 2e-9, CARRIER, 40)
+
+
+def damped(zeta):
+    time = np.linspace(0, 10, 4001)
+    root = math.sqrt(1 - zeta**2)
+    return -np.exp(-zeta * time) * np.cos(root * time - math.atan(zeta / root)) / root * root
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.42, 0.7])
+def test_ringing_of_a_second_order_response(zeta):
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    assert measure.ringing(damped(zeta)) == pytest.approx(expected, rel=0.02)
+
+
+def test_ringing_takes_either_sign():
+    response = damped(0.42)
+    assert measure.ringing(-response) == pytest.approx(measure.ringing(response))
+
+
+def test_ringing_of_a_monotonic_recovery_is_zero():
+    assert measure.ringing(-np.exp(-np.linspace(0, 5, 100))) == 0.0
+
+
+@pytest.mark.parametrize("bad", [[0.0, 0.0, 0.0], [1.0, float("nan"), 0.0], [1.0]])
+def test_ringing_rejects_bad_responses(bad):
+    with pytest.raises(measure.MeasurementError):
+        measure.ringing(bad)
