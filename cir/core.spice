@@ -24,10 +24,10 @@ xbiassense biasoff itail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 nf=1 ad=0.
 xbiaspull biasoff vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
 
 * vtank window
-* vtank is compared with vgate, 0.966 of vref, so ready rises about 40 mV below the regulated level
+* vtank is compared with windowref, 0.966 of vref, so ready rises about 40 mV below the regulated level
 xwindowtail windowtail itail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 uA
 xwindowp windowmirror vtank windowtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l 1 for a few mV of offset
-xwindown windowout vgate windowtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwindown windowout windowref windowtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwindowloadm windowmirror windowmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the pair in saturation at 1.62 V and -40 C
 xwindowloado windowout windowmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwindowleak windowout biasoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output low while the comparator is unbiased
@@ -58,11 +58,17 @@ xsteernandp2 steerb ready vtank vtank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 xsteerbufn steer steerb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 200 um steering gate in well under 1 ns
 xsteerbufp steer steerb vtank vtank sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* gate bias from vref, 1.15 V at about 10 uA, for tail headroom at ss_cold
-xbiastop vref vgate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
+* window reference, 0.966 of vref
+xwindowtop vref windowref vss sky130_fd_pr__res_high_po w=0.35 l=4.4
+xwindowbottom windowref vss vss sky130_fd_pr__res_high_po w=0.35 l=122.9
+
+* gate bias, 0.966 of vtank, 1.15 V at about 10 uA, for tail headroom at ss_cold
+* the divider and its decaps hang from vtank so that the secondary tap follows the primary tap,
+* because a vtank step alone would move the drains against the gates and the pair's triode depth with them
+xbiastop vtank vgate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 xbiasbottom vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=122.9
-xgatedecap1 vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xgatedecap2 vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgatedecap1 vgate vtank sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgatedecap2 vgate vtank sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * primary capacitance, sets the second peak near three times the carrier
 xprimaryp drainp vss sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3

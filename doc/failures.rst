@@ -44,6 +44,36 @@ Enable gate above the stress limit
    gate at 0.8 of vdd, and the switch was widened from 100 um to 150 um to
    keep its drop near 30 mV at ss_cold.
 
+Tail filter behind the bias at power-up
+   The first precharged filter left the tail gate 45 mV below its mirror
+   reference when the core became ready, and the filter then took several
+   microseconds to close the gap, so the amplitude crept through the
+   frequency window. The bypass switch (1 um) carried the whole 100 uA that
+   charges the 29 pF capacitor, about 100 mV of drop, and ready rose while
+   the bias was still charging it. The bypass is now 10 um wide and ready
+   rises through a 200 ns delay, which leaves the gate within 2 mV.
+
+Pushing through the gate bias
+   With the primary centre tap on vtank and the gate bias divided from vref,
+   a vtank change alone moved the drains against the gates, and with them
+   the pair's triode depth at the drain troughs and the steering switch's
+   drive. On a settled bench at tt this gave 9 to 21 MHz/V of vtank. The gate
+   divider and its decaps now hang from vtank, and the ready comparator has
+   its own divider from vref, which brings the figure to 2.8 to 3.9 MHz/V
+   (supply path sweep in doc/sweeps.rst).
+
+Extracted bank below the band at ss_cold
+   The drawn bank carries about 180 fF more differential capacitance than its
+   schematic, mostly the tank lines to vss, and code 0 fell to 2389 MHz at
+   ss_cold, below 2.44 GHz. The trim plate was removed and the two fixed
+   plates narrowed from 27 um to 26.4 um.
+
+Largest step at the band centre
+   With code 16 centred on 2.44 GHz at tt, the bracket of 2.44 GHz is the
+   MSB transition, whose drawn step (32.7 fF) is the largest of the bank,
+   and the step there read 15.0 MHz against 14 MHz. Code 16 now sits at
+   2423 MHz in oscillation, so the bracket falls two codes lower.
+
 Bias
 ----
 
@@ -116,6 +146,30 @@ No model bin for a wide pass device
    The kit bins by total width, so one instance wider than about 1010 um
    finds no model. The pass device is 1000 um.
 
+Loop gain misread from the reference
+   Taking T = H/(1 - H) from the OTA's reference input read 67.8 dB of DC loop
+   gain against the true 96 dB, and a wrong phase above crossover, because a
+   mirror pole enters only from the reference side. The loop bench now
+   combines two drives, the reference and a current into vtank, and cuts the
+   loop at the pass gate.
+
+Bleeder-only start-up overshoot
+   With the Miller OTA, vtank reached 1.32 V at power-up with only the
+   bleeder as load, because the exponential soft start had nearly finished
+   before the NMOS pair came into its input range and the loop crossed the
+   reference while slewing. A linear current ramp with a precharge and a
+   125 uA bleeder brought the peak to 1.23 V.
+
+Crossover spread over corners
+   The first Miller cut crossed over at 9.8 MHz at ff_hot and 33 MHz at
+   ss_cold, where the vtank pole sat at 14 MHz, below crossover. The nulling
+   zero set the crossover, and it followed the pair's gm. A resistor
+   degenerated pair holds the crossover at 5 to 14.5 MHz.
+
+Precharge pulling vref
+   The start-up precharge follower drew 18 uA from vref while the reference
+   was held. Its drain moved to vdd.
+
 Buffer
 ------
 
@@ -125,12 +179,70 @@ Output level shift with a small second-stage PMOS
    2.8 GHz. Both stages keep the same 1:4 ratio so that they trip at one
    level.
 
+Layout
+------
+
+Generator devices on top of each other
+   The kit's draw procedures always draw at the origin, so two devices
+   painted into one cell overlapped. Each device is drawn into its own cell
+   and placed.
+
+Via enclosure
+   The generators' 0.23 um metal1 stubs are narrower than a via1, and a via2
+   at the end of a metal3 strap broke the metal3 enclosure, 1152 errors in
+   all. Each via paints its own metal surround.
+
+Steering nets shorted
+   The steering inverter's PMOS gate stub reused the NMOS pad height and ran
+   across both source and drain stripes, shorting vtank, steer and steerb.
+   Each stub now starts at its own device's pad.
+
+Fingers left apart
+   At l = 0.15 the generator puts alternate fingers' gate contacts on
+   opposite sides. A poly bridge joins each two-finger unit of the pair.
+
+Kit cell named bank
+   The SRAM library on Magic's search path has a cell named bank, which load
+   pulled in. The script creates its cell in memory first.
+
+MIM top plates apart
+   A via4 drawn on a MIM top plate replaces Magic's capacitor contact there,
+   so LVS saw every unit on its own top-plate net. The top plates are joined
+   on metal4 and the via4s sit between the rows.
+
+Drivers on the substrate only
+   The vss rails ended on the driver track without a via2, so the drivers
+   reached vss only through the substrate. The via was added, and its
+   removal is the planted layout fault of the bank.
+
+Uneven code steps
+   The first bank had a smallest step of 17.8 fF at tt, because metal3 bit
+   buses 0.3 um apart coupled up to 38 fF between bits 3 and 4. The buses are
+   now 1.6 um apart and stop at their highest row, which gives 19.6 fF.
+
 Benches
 -------
 
 Whole-circuit transients too slow
    The whole circuit costs about 2.5 ms of CPU a time point, so a 2.65 us
-   run at a 5 ps step took over 20 minutes. Each run is now two parts: a
-   power-up at a 1 ns step with the core disabled, and the enable sequence
-   at a 10 ps step, started from the power-up's last node voltages given as
-   nodesets. The second part checks that it starts from the same vtank.
+   run at a 5 ps step took over 20 minutes. The first answer was two parts,
+   a coarse power-up and the enable sequence started from its last node
+   voltages given as nodesets. See the next entry for why that was dropped.
+
+Nodesets hid the tail filter
+   A .tran after nodesets solves the operating point again, so the tail
+   filter was always fully charged at the enable, and the 40 fC kick alone
+   gave tens of millivolts at a drain. With a 40 aC kick, ss_cold at code 31
+   took 87.9 ns instead of 72.4 ns to reach 400 mVpp. The function bench now
+   runs from the supply ramp through both enables in one transient at a
+   10 ps step (about 4 minutes of CPU), with a 0.8 fC kick (about 0.5 mV on a
+   drain). The other whole-circuit benches start from an operating point
+   with en low, after checking that the bias runs and that the filtered
+   gate equals its mirror reference, which the precharged power-up reaches.
+
+Frequency window open too early
+   The pushing window opened 60 ns after the enable, while vtank recovered
+   from the enable step and the amplitude still grew at the slow corners,
+   and eight mismatch samples spread from 0.09 to 1.77 MHz. Every window
+   now opens only once vtank is within 1 mV and the drain amplitude within
+   1% of their final values, and the benches print both drifts over it.

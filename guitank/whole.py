@@ -89,21 +89,23 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
         control += ["op", *[f"let {key} = {expression}" for key, expression in checks.items()],
                     *[f'echo "{key} = $&{key}"' for key in checks]]
     control += [
-        f"save v(outp) v(outn) i(vsupply) i(vreference) v(xguitank.vtank) {nodes} {TAIL} {saved}",
+        "save v(outp) v(outn) i(vsupply) i(vreference) v(xguitank.vtank) v(xguitank.xcore.ready) "
+        f"{nodes} {TAIL} {saved}",
         f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
         "let out = v(outp)-v(outn)",
         "let isupply = -i(vsupply)",
         "let ireference = -i(vreference)",
         f"let tailcurrent = {TAIL}",
         *[f"let {probe} = {PROBES[probe][1]}" for probe in probes],
-        f"wrdata {data} out isupply ireference v(xguitank.vtank) tailcurrent {nodes} {' '.join(probes)}",
+        f"wrdata {data} out isupply ireference v(xguitank.vtank) v(xguitank.xcore.ready) tailcurrent {nodes} "
+        f"{' '.join(probes)}",
     ]
     values = {"held": held, "vsupply": vsupply, "code": code, "trim": trim_code, "tramp": RAMP}
     deck = simulate.whole_circuit(env["header"], env["netlist"],
                                   {key: f"{value:.6g}" for key, value in values.items()}, control,
                                   extra=sources)
     output = simulate.run(directory, name, deck)
-    names = ["out", "isupply", "ireference", "vtank", "tailcurrent"] + STRESS_NODES + list(probes)
+    names = ["out", "isupply", "ireference", "vtank", "ready", "tailcurrent"] + STRESS_NODES + list(probes)
     columns = measure.read_columns(directory / data, names)
     columns["time"] = columns.pop("scale")
     return columns, {key: trim.read_value(output, key) for key in checks}
@@ -131,7 +133,11 @@ def settled(env, directory, name, vsupply, code, trim_code, stop=SETTLED_STOP, s
 
 
 def power_up(env, directory, name, vsupply, code, trim_code):
-    """Coarse supply ramp with the core disabled; returns when vtank settles within 1 mV, and its level."""
+    """Coarse supply ramp with the core disabled.
+
+    Returns when vtank settles within 1 mV, its settled level, and when the
+    macro's ready signal rises.
+    """
     waves, _ = transient(env, directory, f"{name}_power_up", vsupply, code, trim_code,
                          [enable_source(vsupply, []), kick_source([])], COARSE_STOP, COARSE_STEP, held=0)
     time, vtank = waves["time"], waves["vtank"]
@@ -142,7 +148,10 @@ def power_up(env, directory, name, vsupply, code, trim_code):
     outside = np.nonzero(np.abs(vtank - final) > SETTLED_VOLTS)[0]
     if outside.size == 0:
         raise measure.MeasurementError(f"{name}: vtank never left zero")
-    return float(time[outside[-1] + 1]), final
+    ready = measure.rising_crossings(time, waves["ready"], 0, time[-1], 0.5 * vsupply)
+    if ready.size != 1:
+        raise measure.MeasurementError(f"{name}: ready rises {ready.size} times during the power-up")
+    return float(time[outside[-1] + 1]), final, float(ready[0])
 
 
 def window(waves, enable, stop):

@@ -23,24 +23,30 @@ def main():
           file=sys.stderr)
 
     # enable as soon as vtank has settled within 1 mV, as a coarse run of the same ramp finds it
-    settle, vtank_final = whole.power_up(env, directory, "function", vsupply, code, trim)
+    settle, vtank_final, ready = whole.power_up(env, directory, "function", vsupply, code, trim)
     first = settle + 10e-9
     disable = first + whole.FIRST_ON
     second = disable + whole.OFF
     stop = second + whole.SECOND_ON
     edges = [disable, second] if early else [first, disable, second]
     sources = [whole.enable_source(vsupply, edges, early),
-               whole.kick_source([first + whole.KICK_DELAY, second + whole.KICK_DELAY])]
+               whole.kick_source([(ready if early else first) + whole.KICK_DELAY, second + whole.KICK_DELAY])]
     waves, _ = whole.transient(env, directory, "function", vsupply, code, trim, sources, stop, held=0)
 
     time = waves["time"]
     stop = float(time[-1])
-    at_enable = float(np.interp(first, time, waves["vtank"]))
-    if abs(at_enable - vtank_final) > whole.SETTLED_VOLTS:
-        raise measure.MeasurementError(
-            f"vtank is {at_enable:.4f} V at the enable, not within 1 mV of its settled {vtank_final:.4f} V")
-    print(f"vtank settles within 1 mV {settle * 1e6:.3f} us after the ramp starts, at {vtank_final:.4f} V; "
-          f"{at_enable:.4f} V at the enable", file=sys.stderr)
+    if early:
+        # the core starts when the macro's own ready steers the tail, so its swing time counts from there
+        first = float(measure.rising_crossings(time, waves["steer"], 0, disable, 0.6)[0])
+        print(f"en high through the ramp: the tail is steered into the pair at {first * 1e6:.3f} us, "
+              f"vtank {float(np.interp(first, time, waves['vtank'])):.4f} V", file=sys.stderr)
+    else:
+        at_enable = float(np.interp(first, time, waves["vtank"]))
+        if abs(at_enable - vtank_final) > whole.SETTLED_VOLTS:
+            raise measure.MeasurementError(
+                f"vtank is {at_enable:.4f} V at the enable, not within 1 mV of its settled {vtank_final:.4f} V")
+        print(f"vtank settles within 1 mV {settle * 1e6:.3f} us after the ramp starts, at {vtank_final:.4f} V; "
+              f"{at_enable:.4f} V at the enable", file=sys.stderr)
 
     steady = whole.settled_oscillation(waves, first, disable, vsupply, env["vref"], "first enable")
     swing_first = whole.swing_time(waves, first, disable)

@@ -1,26 +1,63 @@
 """Sweeps too long for CI, run by `make sweeps` and written to doc/sweeps.rst."""
 
+import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/sweeps.toml"
+BUILD = ROOT / "build/sweeps"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CROSSINGS = ["ff_hot_low_supply", "ss_cold_passives_low", "ff_hot_passives_high"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+PRIMARY = re.compile(r"^(xprimary[pn] .* w=)([0-9.]+)( l=)([0-9.]+)", re.MULTILINE)
+JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
+
+# primary capacitor side for the second peak near 2.7, 3.0 and 3.4 times the carrier
+# 2.65 is the least ratio that k = 0.75 allows
+PRIMARY_SIDES = [("cp_33p8", 33.8), ("cp_25p3", 25.3), ("cp_20p2", 20.2)]
 
 SWEEPS = [
     {
-        "bench": "third_harmonic", "at": "code=0,16,31", "log": "run.log",
+        "bench": "third_harmonic", "at": "code=0,16,31", "log": "run.log", "schematic": True,
         "title": "Open-loop gain at the carrier and at the second peak",
         "text": "Real part of gm/2 times the drain-to-gate transfer of the tank, with the pair cut off, "
-                "at the two impedance peaks (AC, schematic). A negative gain at the second peak means "
-                "that the third-harmonic mode cannot start.",
+                "at the two impedance peaks (AC, schematic, because the pair's gm is read by device name). "
+                "A negative gain at the second peak means that the third-harmonic mode cannot start.",
         "columns": [("f_carrier", "carrier (GHz)", 1e-9), ("f_second", "second peak (GHz)", 1e-9),
                     ("ratio", "ratio", 1), ("loop_carrier", "gain at carrier", 1),
                     ("loop_second", "gain at second peak", 1)],
+    },
+    {
+        "bench": "third_harmonic", "at": "code=16", "log": "run.log", "schematic": True, "corners": ["tt"],
+        "variants": PRIMARY_SIDES,
+        "title": "Second peak against the primary capacitance",
+        "text": "The primary MIM capacitor of the core scaled so that the second peak moves off three times "
+                "the carrier, code 16 at tt (AC, schematic).",
+        "columns": [("f_carrier", "carrier (GHz)", 1e-9), ("ratio", "ratio", 1),
+                    ("loop_second", "gain at second peak", 1)],
+    },
+    {
+        "bench": "pushing", "at": "code=16", "log": "command.log", "corners": ["tt"], "variants": PRIMARY_SIDES,
+        "title": "Pushing against the position of the second peak",
+        "text": "The pushing bench with the same scaled primary capacitors, code 16 at tt (transient, "
+                "extracted pair and bank). The second peak of each variant is in the table above.",
+        "columns": [("delta_f_mhz", "pushing (MHz)", 1), ("delta_vtank_mv", "vtank change (mV)", 1)],
+    },
+    {
+        "bench": "supply_paths", "at": "code=0,16,31", "log": "command.log", "corners": ["tt"],
+        "title": "Paths from the supply into the frequency",
+        "text": "Settled oscillation with every supply of the core from a bench source, so that each path is "
+                "moved alone (transient, extracted pair and bank). vtank moves every block on the tank supply "
+                "together, the next columns move the bias supply alone and the tail current alone, and the "
+                "last five move one block's copy of vtank by 10 mV (centre tap is the primary's).",
+        "columns": [("vtank_mhz_per_v", "vtank (MHz/V)", 1), ("bias_supply_mhz_per_v", "bias supply (MHz/V)", 1),
+                    ("tail_mhz_per_pct", "itail (MHz/%)", 1), ("core_mhz_per_v", "core (MHz/V)", 1),
+                    ("pair_mhz_per_v", "pair (MHz/V)", 1), ("bank_mhz_per_v", "bank (MHz/V)", 1),
+                    ("buffer_mhz_per_v", "buffer (MHz/V)", 1), ("tap_mhz_per_v", "centre tap (MHz/V)", 1)],
     },
     {
         "bench": "bias_trim", "at": "temp=-40,0,27,85", "log": "command.log",
@@ -31,12 +68,10 @@ SWEEPS = [
     },
     {
         "bench": "regulator_step", "at": "", "log": "run.log",
-        "title": "Regulator response to the core enable",
-        "text": "vtank with the real core, bank, buffer and transformer as load, the core enabled at 100 ns "
-                "and disabled at 250 ns (transient, schematic). Recovery is counted from the enable edge "
-                "to within 5 mV for good.",
-        "columns": [("droop_mv", "droop (mV)", 1), ("recover_ns", "recovery (ns)", 1),
-                    ("overshoot_mv", "overshoot at disable (mV)", 1)],
+        "title": "Regulator load step",
+        "text": "A 100 uA load step on vtank with the running-buffer and idle-buffer loads, regulator alone "
+                "(transient, schematic).",
+        "columns": [("overshoot_pct", "ringing (%)", 1)],
     },
     {
         "bench": "buffer", "at": "", "log": "run.log",
@@ -58,14 +93,22 @@ SWEEPS = [
         "title": "Pass device headroom at 1.62 V and 85 C",
         "text": "Vsd minus Vdsat of the pass device at a 6 mA load (the largest), with the regulator alone "
                 "(operating point, schematic).",
-        "columns": [("dropout_margin_mv", "Vsd - Vdsat (mV)", 1), ("psrr_dc_db", "rejection at DC (dB)", 1)],
+        "columns": [("dropout_margin_mv", "Vsd - Vdsat (mV)", 1), ("psrr_dc_db", "rejection at DC (dB)", 1),
+                    ("psrr_1mhz_db", "rejection at 1 MHz (dB)", 1)],
     },
     {
         "bench": "regulator_loop", "at": "en=0,1", "log": "run.log", "corners": CROSSINGS,
         "title": "Crossings: regulator loop",
         "text": "Fast and hot at 1.62 V, and the passives against the transistors (ss and -40 C with low "
-                "resistors and capacitors, ff and 85 C with high ones), core off and on (AC, schematic).",
+                "resistors and capacitors, ff and 85 C with high ones), core off and on (AC). The same rows "
+                "are held in CI by signoff/crossings.toml.",
         "columns": [("phase_margin_deg", "phase margin (deg)", 1), ("gain_margin_db", "gain margin (dB)", 1)],
+    },
+    {
+        "bench": "regulator_startup", "at": "", "log": "run.log", "corners": CROSSINGS,
+        "title": "Crossings: regulator start-up",
+        "text": "Supply ramps with the bias early and late, bleeder only and loaded (transient, schematic).",
+        "columns": [("vtank_peak_v", "peak (V)", 1), ("settle_us", "settling (us)", 1)],
     },
     {
         "bench": "bias_startup", "at": "tramp=1e-6", "log": "run.log", "corners": CROSSINGS,
@@ -74,12 +117,15 @@ SWEEPS = [
         "columns": [("settle_us", "settling (us)", 1), ("itest_ua", "itest (uA)", 1)],
     },
     {
-        "bench": "bank", "at": "", "log": "run.log", "corners": CROSSINGS,
-        "title": "Crossings: bank",
+        "bench": "bank", "at": "", "log": "run.log", "corners": CORNERS + CROSSINGS,
+        "title": "Bank range and step",
         "text": "Differential capacitance of the bank at 2.44 GHz and the small-signal resonance of the "
-                "loaded tank (AC, schematic).",
+                "loaded tank (AC, extracted pair and bank). The top margin is code 0 less 2440 MHz, one step "
+                "and 10 MHz, and the bottom margin is the same below code 31.",
         "columns": [("min_step_ff", "smallest step (fF)", 1), ("f_code0_mhz", "code 0 (MHz)", 1),
-                    ("f_code31_mhz", "code 31 (MHz)", 1), ("step_2440_mhz", "step at 2.44 GHz (MHz)", 1)],
+                    ("f_code16_mhz", "code 16 (MHz)", 1), ("f_code31_mhz", "code 31 (MHz)", 1),
+                    ("step_2440_mhz", "step at 2.44 GHz (MHz)", 1), ("top_margin_mhz", "top margin (MHz)", 1),
+                    ("bottom_margin_mhz", "bottom margin (MHz)", 1)],
     },
     {
         "bench": "buffer", "at": "", "log": "run.log", "corners": CROSSINGS,
@@ -88,10 +134,18 @@ SWEEPS = [
         "columns": [("swing_mvpp", "swing (mVpp)", 1), ("delay_ps", "delay (ps)", 1)],
     },
     {
-        "bench": "third_harmonic", "at": "code=31", "log": "run.log", "corners": CROSSINGS,
+        "bench": "third_harmonic", "at": "code=31", "log": "run.log", "corners": CROSSINGS, "schematic": True,
         "title": "Crossings: open-loop gain at code 31",
         "text": "As the open-loop gain sweep above, at the code with the least gain.",
         "columns": [("loop_carrier", "gain at carrier", 1), ("loop_second", "gain at second peak", 1)],
+    },
+    {
+        "bench": "function", "at": "code=0,16,31", "log": "command.log", "corners": CROSSINGS,
+        "title": "Crossings: whole circuit from power-up",
+        "text": "The function bench at the crossings (transient, extracted pair and bank).",
+        "columns": [("f_mhz", "frequency (MHz)", 1), ("swing_mvpp", "swing (mVpp)", 1),
+                    ("t_swing_ns", "swing time (ns)", 1), ("stress_v", "stress (V)", 1),
+                    ("vtank_step_mv", "vtank step (mV)", 1)],
     },
 ]
 
@@ -103,28 +157,59 @@ def figures(path):
     return {key: float(value) for key, value in values.items()}
 
 
-def sweep(item):
+def scaled_core(label, side):
+    """A copy of the core with the primary capacitors drawn at another side."""
+    text = (ROOT / "cir/core.spice").read_text()
+    scaled, count = PRIMARY.subn(lambda match: f"{match[1]}{side}{match[3]}{side}", text)
+    if count != 2:
+        raise SystemExit(f"expected two primary capacitors in cir/core.spice, found {count}")
+    path = BUILD / f"core_{label}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(scaled)
+    return path.relative_to(ROOT)
+
+
+def run(item, corner, label=None, core=None):
+    """One signoff sim of a bench at one corner; returns its table rows."""
+    name = f"{item['bench']}_{corner}" + (f"_{label}" if label else "")
+    out = BUILD / name
+    command = ["signoff", "sim", CONFIG, item["bench"], "--corner", corner, "--samples", "0",
+               "--out", str(out), "-j", "1"]
+    if item.get("at"):
+        command += ["--at", item["at"]]
+    if item.get("schematic"):
+        command.append("--schematic")
+    if core:
+        command += ["-D", f"core={core}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    folder = out / "spec" / item["bench"]
+    runs = sorted(path for path in folder.glob(f"{corner}*")
+                  if "sample" not in path.name and (path.name == corner or path.name.startswith(corner + "_")))
+    if not runs:
+        raise SystemExit(f"no runs of {item['bench']} at {corner}")
     rows = []
-    for corner in item.get("corners", CORNERS):
-        command = ["signoff", "sim", CONFIG, item["bench"], "--corner", corner, "--samples", "0"]
-        if item.get("at"):
-            command += ["--at", item["at"]]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-        folder = ROOT / "build/signoff/sweeps.sim.{0}/spec/{0}".format(item["bench"])
-        runs = sorted(path for path in folder.glob(f"{corner}*")
-                      if "sample" not in path.name and (path.name == corner or path.name.startswith(corner + "_")))
-        if not runs:
-            raise SystemExit(f"no runs of {item['bench']} at {corner}")
-        for run in runs:
-            values = figures(run / item["log"])
-            missing = [key for key, _, _ in item["columns"] if key not in values]
-            if missing:
-                raise SystemExit(f"{run} lacks {', '.join(missing)}")
-            where = run.name[len(corner) + 1:].replace("_", " ") or "-"
-            rows.append([corner, where] + [f"{values[key] * scale:.4g}" for key, _, scale in item["columns"]])
+    for path in runs:
+        values = figures(path / item["log"])
+        missing = [key for key, _, _ in item["columns"] if key not in values]
+        if missing:
+            raise SystemExit(f"{path} lacks {', '.join(missing)}")
+        where = path.name[len(corner) + 1:].replace("_", " ") or "-"
+        if label:
+            where = f"{label.replace('_', ' ')}, {where}"
+        rows.append([corner, where] + [f"{values[key] * scale:.4g}" for key, _, scale in item["columns"]])
     return rows
+
+
+def sweep(item):
+    jobs = []
+    for corner in item.get("corners", CORNERS):
+        for label, side in item.get("variants", [(None, None)]):
+            jobs.append((corner, label, scaled_core(label, side) if label else None))
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(lambda job: run(item, *job), jobs))
+    return [row for rows in results for row in rows]
 
 
 def table(item, rows):
@@ -143,6 +228,7 @@ def main():
              "configuration tb/sweeps.toml, outside CI.", ""]
     for item in SWEEPS:
         parts.append(table(item, sweep(item)))
+        print(f"swept {item['title']}", file=sys.stderr)
     (ROOT / "doc/sweeps.rst").write_text("\n".join(parts))
     print("wrote doc/sweeps.rst", file=sys.stderr)
 
