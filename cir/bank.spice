@@ -1,94 +1,94 @@
 .subckt bank vss vtank vref tankp tankn code0 code1 code2 code3 code4
 
 * fixed capacitance
-xfixedp1 tankp vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27  $ two 1.45 pF plates centre the bank over the corners with the drawn tank lines
-xfixedn1 tankn vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27
-xfixedp2 tankp vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27
-xfixedn2 tankn vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=27
+xfixedp1 tankp vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=27  $ two 1.4 pF plates centre the bank over the corners with the drawn tank lines
+xfixedn1 tankn vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=27
+xfixedp2 tankp vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=27
+xfixedn2 tankn vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=27
 
 * bit 0, 1 unit a side
-xunitp0_0 tankp bitp0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 57 fF, about 11 MHz a step with its switch
-xunitn0_0 tankn bitn0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xunitp0_0 tankp bitp0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 64 fF, about 9 MHz a step at 2.44 GHz with its switch
+xunitn0_0 tankn bitn0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xswitch0 bitp0 gate0 bitn0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 12 um a unit, about 65 ohm on, q near 35 at the lsb
 xoffp0 bitp0 offbias0 vss sky130_fd_pr__res_high_po w=0.35 l=53  $ 50 kohm, far above the unit's 1.1 kohm reactance
 xoffn0 bitn0 offbias0 vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 * bit 1, 2 units a side
-xunitp1_0 tankp bitp1 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp1_1 tankp bitp1 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn1_0 tankn bitn1 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn1_1 tankn bitn1 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xunitp1_0 tankp bitp1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp1_1 tankp bitp1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn1_0 tankn bitn1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn1_1 tankn bitn1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xswitch1 bitp1 gate1 bitn1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xoffp1 bitp1 offbias1 vss sky130_fd_pr__res_high_po w=0.35 l=53
 xoffn1 bitn1 offbias1 vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 * bit 2, 4 units a side
-xunitp2_0 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp2_1 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp2_2 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp2_3 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn2_0 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn2_1 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn2_2 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn2_3 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xunitp2_0 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp2_1 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp2_2 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp2_3 tankp bitp2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn2_0 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn2_1 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn2_2 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn2_3 tankn bitn2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xswitch2 bitp2 gate2 bitn2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xoffp2 bitp2 offbias2 vss sky130_fd_pr__res_high_po w=0.35 l=53
 xoffn2 bitn2 offbias2 vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 * bit 3, 8 units a side
-xunitp3_0 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp3_1 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp3_2 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp3_3 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp3_4 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp3_5 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp3_6 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp3_7 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_0 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_1 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_2 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_3 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_4 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_5 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_6 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn3_7 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xunitp3_0 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp3_1 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp3_2 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp3_3 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp3_4 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp3_5 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp3_6 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp3_7 tankp bitp3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_0 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_1 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_2 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_3 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_4 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_5 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_6 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn3_7 tankn bitn3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xswitch3 bitp3 gate3 bitn3 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 xoffp3 bitp3 offbias3 vss sky130_fd_pr__res_high_po w=0.35 l=53
 xoffn3 bitn3 offbias3 vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 * bit 4, 16 units a side
-xunitp4_0 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_1 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_2 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_3 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_4 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_5 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_6 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_7 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_8 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_9 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_10 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_11 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_12 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_13 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_14 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitp4_15 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_0 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_1 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_2 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_3 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_4 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_5 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_6 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_7 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_8 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_9 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_10 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_11 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_12 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_13 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_14 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xunitn4_15 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xunitp4_0 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_1 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_2 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_3 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_4 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_5 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_6 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_7 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_8 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_9 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_10 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_11 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_12 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_13 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_14 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitp4_15 tankp bitp4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_0 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_1 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_2 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_3 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_4 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_5 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_6 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_7 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_8 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_9 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_10 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_11 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_12 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_13 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_14 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xunitn4_15 tankn bitn4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xswitch4 bitp4 gate4 bitn4 vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
 xoffp4 bitp4 offbias4 vss sky130_fd_pr__res_high_po w=0.35 l=53
 xoffn4 bitn4 offbias4 vss sky130_fd_pr__res_high_po w=0.35 l=53

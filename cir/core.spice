@@ -15,8 +15,10 @@ xhold3 filtered vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * filter precharge
 * the resistor is shorted until ready, so the gate follows the diode while the bias starts
-* the whole 100 uA start-up charge of the capacitor flows here, so it is wide to keep the lag near 10 mV
-xbypass itail precharge filtered vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* a transmission gate of lvt devices, because the gate level of 0.86 V at ss_cold leaves a plain nfet off
+* the whole 100 uA start-up charge of the capacitor flows here, so it is wide to keep the lag near 2 mV
+xbypassn itail precharge filtered vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.9
+xbypassp itail ready filtered vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=65.8 ps=87.8
 
 * bias started
 * a copy of itail outruns a 1 uA pull-up once the reference leaves its zero-current state

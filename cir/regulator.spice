@@ -2,14 +2,17 @@
 
 .subckt regulator vdd vss vref ireg vtank
 
+* the loop crosses over on the 1.23 nF rail, so crossover and margin do not depend on the load conductance
+* gm1 times rz sets about 5 to 9 ohm of output impedance up to crossover, which holds the buffer's start-up step to about 3 mV
+
 * bias from ireg
 xbias ireg ireg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long l for mirror accuracy
-xtail tail ireg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA, 1:1
-xsink gate ireg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 80 uA, 1:4
+xtail tail ireg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 80 uA, 1:4, sets gm1
+xsink gate ireg vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 100 uA, 1:5, long l so the gate follows vdd
 
 * reference soft start
 * the reference is held at vss until ireg flows, then charged by a constant current up to vref
-* a linear ramp lets the loop catch up with it well below 1.2 V, where an exponential one overshot by about 90 mV with the bleeder alone
+* a linear ramp lets the loop catch up with it well below 1.2 V, where an exponential one overshot with the bleeder alone
 * the hold is powered from vref, not vdd, because vref is present before the supply ramps
 xrampsense rampbias ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA, 1:20
 xrampd rampbias rampbias vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, so the ramp ends within a few vt of vref
@@ -20,31 +23,125 @@ xsoftsense softhold ireg vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 nf=1 ad=0.36
 xsoftpull softhold vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, own well on vref
 
 * precharge
-* the follower lifts the reference to about vref less one threshold as soon as the hold ends, so little of the ramp is spent below the pair's input range
+* the follower lifts the reference to about vref less one threshold as soon as the hold ends
 * its drain is on vdd because the hold current would otherwise pull vref down by about 18 mV
 xprecharge vdd vref reference vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, off once the ramp passes vref less vth
 
 * first stage
 * vtank drives the output side, so first falls and the pass gate rises as vtank rises
-* the source resistors set the pair's gm, and they run high at ss_cold and low at ff_hot, so the crossover spread over corners halves
-xinr mirror reference sourcer vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long l for matching, wide to keep the tail out of triode at ss_cold
-xinf first vtank sourcef vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xinr
-xdegr sourcer tail vss sky130_fd_pr__res_high_po_0p35 l=12 $ about 12 kohm, gm times r near 1, 0.12 V of tail headroom
-xdegf sourcef tail vss sky130_fd_pr__res_high_po_0p35 l=12 $ matches xdegr
-xloadm mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt keeps first well above the pair's gate less vth at 1.62 V
-xloadf first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches xloadm
+xinr mirror reference tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ near weak inversion for gm1, l 1 for offset
+xinf first vtank tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches xinr
+xloadm mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ same current density and l as xdrive
+xloadf first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches xloadm
 
-* second stage and miller capacitor
-xdrive gate first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ 8x the load at 8x its current, no systematic offset, near weak inversion for gm
-xzero first comp vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 1 kohm, near 1/gm of xdrive, so the zero adds phase without lifting the crossover
-xmiller comp gate sky130_fd_pr__cap_mim_m3_1 w=65 l=65 $ about 8.6 pF, crossover 6 to 11 MHz over the corners
+* second stage and miller compensation
+* keep xdrive at the loads' current density, because a mismatch unbalances the pair and costs about 15 dB of rejection at ss_cold
+xdrive gate first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 2.5x a load at 2.5x its current, short l keeps the first node light
+xzero first comp vss sky130_fd_pr__res_high_po_0p35 l=10 $ about 10.9 kohm, gm1 times rz near 7 sets the output impedance
+xmiller comp gate sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ about 6 pF, zero near 2.4 MHz, vtank settles within 1 mV in about 50 ns
 
 * pass device
-xpass vtank gate vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.25 nf=100 ad=145 as=147.9 pd=1029 ps=1050 $ saturated at 6 mA and 1.62 V
+xpass vtank gate vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ 160 mV of headroom at 6 mA, 1.62 V and 85 C, gate light enough for the second pole
 
 * rail capacitor and bleeder
-xrail0 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, small so the vtank pole stays above crossover with the lightest load
-xbleed vtank vss vss sky130_fd_pr__res_high_po_1p41 l=40 $ about 9.6 kohm, 125 uA damps the start-up with no other load
+* every unit is its own instance so that layout can spread them around the macro
+xrail0 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail1 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail2 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail3 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail4 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail5 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail6 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail7 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail8 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail9 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail10 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail11 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail12 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail13 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail14 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail15 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail16 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail17 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail18 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail19 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail20 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail21 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail22 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail23 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail24 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail25 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail26 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail27 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail28 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail29 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail30 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail31 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail32 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail33 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail34 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail35 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail36 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail37 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail38 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail39 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail40 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail41 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail42 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail43 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail44 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail45 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail46 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail47 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail48 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail49 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail50 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail51 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail52 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail53 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail54 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail55 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail56 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail57 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail58 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail59 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail60 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail61 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail62 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail63 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail64 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail65 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail66 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail67 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail68 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail69 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail70 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail71 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail72 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail73 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail74 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail75 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail76 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail77 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail78 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail79 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail80 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail81 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail82 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail83 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail84 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail85 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail86 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail87 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail88 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail89 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail90 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail91 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail92 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail93 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail94 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail95 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xbleed vtank vss vss sky130_fd_pr__res_high_po_1p41 l=50 $ about 11.8 kohm, 100 uA with no other load
 
 * pass gate held at vdd until ireg flows
 * sense is pulled high by a weak always-on pmos and pulled low by a copy of ireg
@@ -52,6 +149,6 @@ xsense sense ireg vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 nf=1 ad=0.3625 as=0
 xpullup sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
 xinvn hold sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
 xinvp hold sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet for a mid-rail trip
-xclamp gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outpulls the sink while it starts
+xclamp gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outpulls the 100 uA sink while it starts
 
 .ends regulator

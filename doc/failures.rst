@@ -65,14 +65,23 @@ Pushing through the gate bias
 Extracted bank below the band at ss_cold
    The drawn bank carries about 180 fF more differential capacitance than its
    schematic, mostly the tank lines to vss, and code 0 fell to 2389 MHz at
-   ss_cold, below 2.44 GHz. The trim plate was removed and the two fixed
-   plates narrowed from 27 um to 26.4 um.
+   ss_cold, below 2.44 GHz. The trim plate was removed and the fixed plates
+   narrowed.
+
+Range short at ff_hot
+   Recentred with 5.2 um units, code 31 still oscillated at 2425 MHz at
+   ff_hot, 3 MHz above the plan's one step and 10 MHz below 2.44 GHz, while
+   code 16 at tt could not move lower than its 2420 MHz floor. The switched
+   capacitance was too small against the fixed part. The units are now
+   5.5 um (13% more switched range at tt), the array was re-pitched to keep
+   1.34 um from each MIM to the next bottom plate, and the fixed plates are
+   25.3 um by 27 um.
 
 Largest step at the band centre
    With code 16 centred on 2.44 GHz at tt, the bracket of 2.44 GHz is the
-   MSB transition, whose drawn step (32.7 fF) is the largest of the bank,
-   and the step there read 15.0 MHz against 14 MHz. Code 16 now sits at
-   2423 MHz in oscillation, so the bracket falls two codes lower.
+   MSB transition, the largest step of the drawn bank, and the step there
+   read 15.0 MHz against 14 MHz. Code 16 now oscillates about 15 MHz below
+   2.44 GHz at tt, so the bracket falls two codes higher.
 
 Bias
 ----
@@ -169,6 +178,27 @@ Crossover spread over corners
 Precharge pulling vref
    The start-up precharge follower drew 18 uA from vref while the reference
    was held. Its drain moved to vdd.
+
+Regulator ringing with the core running
+   With a 12.8 pF rail and the dominant pole inside the OTA, vtank dipped
+   53 mV at the enable, jumped 70 mV at the disable and rang by 90 mV at
+   13 MHz for 400 ns at code 0. The running buffer and the tail are nearly
+   current sources, so the vtank pole fell below the 16 MHz crossover, and
+   the buffer's 0.4 mA of extra current when the oscillation starts is a
+   load step that the plan had not counted. The loop now crosses over on
+   the slope of a 1.23 nF rail with a nulling-resistor zero, so its margin
+   does not depend on the load, and its 5 to 9 ohm output impedance holds
+   the step to a few millivolts.
+
+Short lengths in the OTA
+   With 0.35 um loads and second stage, the DC loop gain fell to 50 dB at
+   ff_hot, vtank sat 34 mV low and the DC rejection read 47 dB at the fast,
+   hot, low-supply crossing. Lengths of 0.5 um to 1 um restored it.
+
+Second stage off the loads' current density
+   A second stage at 0.5 um against 1 um loads unbalanced the first stage
+   by 0.11 V, and the DC rejection read 55 dB at ss_cold. The second stage
+   now runs at the loads' length and current density (68 dB).
 
 Buffer
 ------

@@ -13,6 +13,9 @@ COARSE_STOP = 5e-6
 EDGE = 100e-12
 THRESHOLD = 0.4
 SETTLED_VOLTS = 1e-3
+
+# the coarse power-up's settling point is taken a little tighter, so that the fine run is within 1 mV at the enable
+ENABLE_VOLTS = 0.8e-3
 SETTLED_FRACTION = 0.01
 HARMONIC_CYCLES = 40
 
@@ -135,8 +138,8 @@ def settled(env, directory, name, vsupply, code, trim_code, stop=SETTLED_STOP, s
 def power_up(env, directory, name, vsupply, code, trim_code):
     """Coarse supply ramp with the core disabled.
 
-    Returns when vtank settles within 1 mV, its settled level, and when the
-    macro's ready signal rises.
+    Returns when vtank settles within 0.8 mV, its settled level, and when
+    the macro's ready signal rises.
     """
     waves, _ = transient(env, directory, f"{name}_power_up", vsupply, code, trim_code,
                          [enable_source(vsupply, []), kick_source([])], COARSE_STOP, COARSE_STEP, held=0)
@@ -145,13 +148,14 @@ def power_up(env, directory, name, vsupply, code, trim_code):
     final = float(vtank[late].mean())
     if vtank[late].max() - vtank[late].min() > 0.2 * SETTLED_VOLTS:
         raise measure.MeasurementError(f"{name}: vtank still moves at the end of the power-up")
-    outside = np.nonzero(np.abs(vtank - final) > SETTLED_VOLTS)[0]
+    outside = np.nonzero(np.abs(vtank - final) > ENABLE_VOLTS)[0]
     if outside.size == 0:
         raise measure.MeasurementError(f"{name}: vtank never left zero")
+    # the logic may glitch while the supply is still below a threshold, so the last edge counts
     ready = measure.rising_crossings(time, waves["ready"], 0, time[-1], 0.5 * vsupply)
-    if ready.size != 1:
-        raise measure.MeasurementError(f"{name}: ready rises {ready.size} times during the power-up")
-    return float(time[outside[-1] + 1]), final, float(ready[0])
+    if ready.size == 0 or waves["ready"][-1] < 0.9 * vsupply:
+        raise measure.MeasurementError(f"{name}: ready is not high at the end of the power-up")
+    return float(time[outside[-1] + 1]), final, float(ready[-1])
 
 
 def window(waves, enable, stop):

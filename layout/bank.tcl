@@ -51,8 +51,10 @@ proc pin {name layer x y index} {
 proc finger {nf i} {expr {($i - ($nf - 1) / 2.0) * 0.48}}
 proc column {nf j} {expr {($j - $nf / 2.0) * 0.48}}
 
-device bank_unit sky130_fd_pr__cap_mim_m3_1 {w 5.2 l 5.2}
-device bank_plate sky130_fd_pr__cap_mim_m3_1 {w 26.4 l 27}
+set unit 5.5
+set half [expr {$unit / 2}]
+device bank_unit sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit]
+device bank_plate sky130_fd_pr__cap_mim_m3_1 {w 24.8 l 27}
 foreach bit {0 1 2 3 4} {
     device bank_switch$bit sky130_fd_pr__nfet_01v8 [list w 6 l 0.15 nf [expr {2 << $bit}] guard 1 viagl 100 viagr 100]
 }
@@ -68,10 +70,12 @@ load bank
 
 # unit arrays
 # rows 1 to 8 and columns 1 to 4 hold the units, the rest is the dummy ring
-# bits 3 and 4 are point-symmetric about the array centre, and d is the dummy paired with bit 0
-set pitch_x 8.2
-set pitch_y 6.8
-set x_first 12.6
+# bits 1 to 4 are point-symmetric about the array centre, and d is the dummy paired with bit 0
+# the pitches hold 1.34 um from each MIM to the next unit's bottom plate (capm.11), which is
+# exact across, so they follow the unit size and must not shrink
+set pitch_x [expr {$unit + 3.0}]
+set pitch_y [expr {$unit + 1.6}]
+set x_first [expr {$half + 10.0}]
 set pattern {
     {}
     {4 3 4 3}
@@ -84,7 +88,9 @@ set pattern {
     {3 4 3 4}
 }
 proc unit_x {column} {expr {$::x_first + $column * $::pitch_x}}
-proc bus_x {bit} {expr {1.0 + 1.6 * $bit}}
+# bit 4 takes the centre pair and bit 0 the outer one, because the long coupling between
+# the centre p and n buses is slight against sixteen units but took 5% off the lsb step
+proc bus_x {bit} {lindex {7.4 2.6 4.2 5.8 1.0} $bit}
 proc track_y {row bit} {expr {-$row * $::pitch_y + [lindex {0 -1 1 -2 2} $bit]}}
 
 foreach side {-1 1} {
@@ -100,12 +106,12 @@ foreach side {-1 1} {
             }
             if {$bit eq "d"} {
                 # dummy shorted to its own bottom plate
-                rect metal4 [expr {$side * ($x + 1.6)}] [expr {$y - 2.0}] [expr {$side * ($x + 3.1)}] [expr {$y + 2.0}]
+                rect metal4 [expr {$side * ($x + $half - 1.0)}] [expr {$y - 2.0}] [expr {$side * ($x + $half + 0.5)}] [expr {$y + 2.0}]
                 continue
             }
             set y_track [track_y $row $bit]
-            via2 [expr {$side * ($x + 2.45)}] $y_track
-            track [expr {$side * ($x + 2.45)}] [expr {$side * [bus_x $bit]}] $y_track
+            via2 [expr {$side * ($x + $half - 0.15)}] $y_track
+            track [expr {$side * ($x + $half - 0.15)}] [expr {$side * [bus_x $bit]}] $y_track
             via2 [expr {$side * [bus_x $bit]}] $y_track
         }
     }
@@ -113,18 +119,18 @@ foreach side {-1 1} {
     # dummy ring and the spare dummy on one bottom-plate net
     foreach row {0 9} {
         for {set column 0} {$column < 5} {incr column} {
-            rect metal3 [expr {$side * ([unit_x $column] + 3.4)}] [expr {-$row * $pitch_y - 2.0}] \
-                [expr {$side * ([unit_x [expr {$column + 1}]] - 3.4)}] [expr {-$row * $pitch_y + 2.0}]
+            rect metal3 [expr {$side * ([unit_x $column] + $half + 0.8)}] [expr {-$row * $pitch_y - 2.0}] \
+                [expr {$side * ([unit_x [expr {$column + 1}]] - $half - 0.8)}] [expr {-$row * $pitch_y + 2.0}]
         }
     }
     foreach column {0 5} {
         for {set row 0} {$row < 9} {incr row} {
-            rect metal3 [expr {$side * ([unit_x $column] - 2.0)}] [expr {-$row * $pitch_y - 2.7}] \
-                [expr {$side * ([unit_x $column] + 2.0)}] [expr {-($row + 1) * $pitch_y + 2.7}]
+            rect metal3 [expr {$side * ([unit_x $column] - 2.0)}] [expr {-$row * $pitch_y - $half - 0.1}] \
+                [expr {$side * ([unit_x $column] + 2.0)}] [expr {-($row + 1) * $pitch_y + $half + 0.1}]
         }
     }
-    rect metal3 [expr {$side * ([unit_x 4] + 3.4)}] [expr {-3 * $pitch_y - 2.0}] \
-        [expr {$side * ([unit_x 5] - 3.4)}] [expr {-3 * $pitch_y + 2.0}]
+    rect metal3 [expr {$side * ([unit_x 4] + $half + 0.8)}] [expr {-3 * $pitch_y - 2.0}] \
+        [expr {$side * ([unit_x 5] - $half - 0.8)}] [expr {-3 * $pitch_y + 2.0}]
 
     # top plates joined down each column on metal4, then up to metal5 between rows
     # a via4 drawn on the top plate itself replaces magic's cap contact there, so the vias sit in the gaps
@@ -135,15 +141,15 @@ foreach side {-1 1} {
                 continue
             }
             set y [expr {-$row * $pitch_y}]
-            rect metal4 [expr {$side * ($x - 1.75)}] [expr {$y - 2.4}] [expr {$side * ($x + 1.75)}] [expr {$y - $pitch_y + 2.4}]
+            rect metal4 [expr {$side * ($x - 1.75)}] [expr {$y - $half + 0.2}] [expr {$side * ($x + 1.75)}] [expr {$y - $pitch_y + $half - 0.2}]
             via4 [expr {$side * $x}] [expr {$y - $pitch_y / 2}]
         }
         rect metal5 [expr {$side * ($x - 1.5)}] [expr {-7.5 * $pitch_y - 0.8}] [expr {$side * ($x + 1.5)}] 6.0
     }
 
     # fixed plates beside the array, top plates joined on metal4 across the gaps
-    set x_fixed 72.8
-    foreach {cell x y} {bank_plate 0.3 -10.9 bank_plate 0.3 -39.44} {
+    set x_fixed [expr {[unit_x 5] + $half + 16.6}]
+    foreach {cell x y} {bank_plate 1.1 -10.9 bank_plate 1.1 -39.44} {
         place $cell [expr {$side * ($x_fixed + $x)}] $y $flip
         via2 [expr {$side * ($x_fixed + 13.35)}] $y
     }

@@ -22,9 +22,10 @@ def main():
           f"trim {trim} from {untrimmed:.2f} uA, en {'high through the ramp' if early else 'low until settled'}",
           file=sys.stderr)
 
-    # enable as soon as vtank has settled within 1 mV, as a coarse run of the same ramp finds it
+    # enable as soon as vtank has settled within 1 mV and the macro is ready, as a coarse run of the same ramp finds it
     settle, vtank_final, ready = whole.power_up(env, directory, "function", vsupply, code, trim)
-    first = settle + 10e-9
+    print(f"power-up: ready at {ready * 1e6:.3f} us, vtank within 1 mV at {settle * 1e6:.3f} us", file=sys.stderr)
+    first = max(settle, ready) + 10e-9
     disable = first + whole.FIRST_ON
     second = disable + whole.OFF
     stop = second + whole.SECOND_ON
@@ -56,7 +57,10 @@ def main():
                                           disable - whole.HARMONIC_CYCLES / steady["frequency"] - 1e-9,
                                           steady["frequency"], whole.HARMONIC_CYCLES)
     step, step_settle = whole.tail_step(waves, first, steady["start"], disable)
-    vtank_step = max(whole.supply_step(waves, first, disable), whole.supply_step(waves, second, stop))
+    # with en high through the ramp, the first start comes while vtank still settles, so only en's own edge counts
+    vtank_step = whole.supply_step(waves, second, stop)
+    if not early:
+        vtank_step = max(vtank_step, whole.supply_step(waves, first, disable))
     kick = whole.kick_size(waves, first + whole.KICK_DELAY)
     name, seconds = simulate.longest_run()
     print(f"swing time {swing_first * 1e9:.2f} and {swing_second * 1e9:.2f} ns, stress on {device} "

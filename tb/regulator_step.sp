@@ -1,4 +1,4 @@
-regulator 100 uA load step with the running and the idle buffer load
+regulator load steps with the running and the idle buffer load
 
 .include cir/regulator.spice
 
@@ -7,12 +7,14 @@ vdd vdd 0 {vdd}
 vsrc vsrc 0 {vref}
 rsrc vsrc vref 1k
 rsrcidle vsrc vrefidle 1k
+rsrcstart vsrc vrefstart 1k
 
 * ireg from a pmos mirror, one output a regulator
 ibias pbias 0 40u
 xbiasd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xbiaso ireg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiasoidle iregidle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbiasostart iregstart pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * running buffer (2 mS), core tail as a current sink
 xreg vdd 0 vref ireg vtank regulator
@@ -28,9 +30,16 @@ cbufidle vtankidle 0 2p
 itailidle vtankidle 0 3.1m
 istepidle vtankidle 0 pulse(0 100u 1u 10n 10n 4u 1)
 
+* buffer starting to switch, 0.4 mA in 10 ns on top of the running load, and back
+xregstart vdd 0 vrefstart iregstart vtankstart regulator
+rbufstart vtankstart 0 500
+cbufstart vtankstart 0 2p
+itailstart vtankstart 0 3.1m
+istepstart vtankstart 0 pulse(0 400u 1u 10n 10n 4u 1)
+
 .control
 set num_threads=1
-save vtank vtankidle
+save vtank vtankidle vtankstart
 tran 0.2n 9u 0 0.2n
 
 * overshoot is the second extremum of the deviation from the final value over the first
@@ -90,6 +99,28 @@ while side < 2
   end
   let side = side + 1
 end
+* largest move of vtank on either edge of the buffer step, and its settling to 1 mV
+let vout = v(vtankstart)
+let before = (time gt 0.8u) * (time lt 1u)
+let level = mean(vout * before) / mean(before)
+let window = (time gt 1u) * (time lt 9u)
+let buffermv = 1000 * vecmax(abs(vout - level) * window)
+let bufferon = 0
+let edge = 0
+while edge < 2
+  let start = 1u + 4u * edge
+  let span = (time gt start) * (time lt start + 4u)
+  let tail = (time gt start + 3.8u) * (time lt start + 4u)
+  let final = mean(vout * tail) / mean(tail)
+  let excursion = span * (abs(vout - final) gt 1m)
+  let settle = (vecmax(time * excursion) - start) * 1e9
+  if settle > bufferon
+    let bufferon = settle
+  end
+  let edge = edge + 1
+end
+echo "buffer_step_mv = $&buffermv"
+echo "buffer_settle_ns = $&bufferon"
 echo "overshoot_pct = $&worst"
 echo "settle_running_ns = $&settlerun"
 echo "settle_idle_ns = $&settleidle"

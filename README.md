@@ -7,7 +7,11 @@ pushing. The tank is transformer-coupled and tuned class-F3: its second
 impedance peak sits near three times the carrier, which squares the drain
 waveform so that slow supply disturbances convert less into frequency. A
 regulator makes a clean 1.2 V tank supply from the bench reference, and the
-reference current is trimmed in production from one measurement at 27 C.
+reference current is trimmed in production from one measurement at 27 C. The
+enable steers the tail current between the cross-coupled pair and a dummy
+copy of it, so the regulator's load barely moves when the core starts, and
+the macro holds the core off with its own ready signal until the bias runs
+and vtank is in its window.
 
 ```
  vdd ──► bias ──── ireg ───► regulator ◄── vref (1.2 V, bench)
@@ -20,8 +24,12 @@ reference current is trimmed in production from one measurement at 27 C.
           │      └──────┬──▲──────┘         │         └────────┘   (divider input)
           │       drains│  │gates           │
           │          ┌──┴──┴───┐       ┌────┴─────┐
-          └─ itail ─►│  core   │       │   bank   │◄── code[4:0]
-             en ────►└─────────┘       └──────────┘◄── vref
+          │          │  pair   │       │   bank   │◄── code[4:0]
+          │          └────▲────┘       └──────────┘◄── vref
+          │           tail│steer
+          │          ┌────┴────┐
+          └─ itail ─►│  core   │◄── en, vref
+                     └─────────┘
 ```
 
 ## Results
@@ -76,66 +84,100 @@ The search trim, the ripple sidebands and the model's agreement need the Verilog
 | Cell | File | Contents |
 |---|---|---|
 | bias | cir/bias.spice | beta multiplier with res_high_po, start-up, CTAT branch, trim mirror of 16 + code units, cascoded outputs |
-| regulator | cir/regulator.spice | PMOS-pair error amplifier on vtank/3 against vref/3, diode-mirror driver, 1000 um PMOS pass device, 294 pF rail capacitor as the dominant pole, 200 uA bleeder (the feedback divider), pass gate held at vdd until the bias runs |
-| core | cir/core.spice | NMOS cross-coupled pair with its gates on the secondary, 1:31 tail mirror with a 100 kHz gate filter, slowed enable, primary capacitors, vgate divider from vref |
-| bank | cir/bank.spice | fixed secondary capacitance and a 5-bit binary MIM bank, one instance a unit, NMOS switches with drivers on vtank and off-state bias from vref |
+| regulator | cir/regulator.spice | two-stage Miller OTA with an NMOS pair and a nulling resistor, 800 um PMOS pass device, 1.23 nF MIM rail on whose slope the loop crosses over, 100 uA bleeder, linear soft start, pass gate held at vdd until the bias runs |
+| core | cir/core.spice | 1:31 tail mirror with a 80 kHz gate filter precharged until ready, ready logic (bias started, vtank window, 200 ns delay), steer = en and ready on vtank, gate bias divided from vtank, primary capacitors |
+| pair | cir/pair.spice | NMOS cross-coupled pair with its gates on the secondary, dummy copy of the pair on vtank, steering switches and their inverter (drawn) |
+| bank | cir/bank.spice | fixed secondary capacitance and a 5-bit binary MIM bank, one instance a unit, NMOS switches with drivers on vtank and off-state bias from vref (drawn) |
 | buffer | cir/buffer.spice | MIM coupling into self-biased LVT inverters, two stages a side, on vtank |
 
 cir/transformer.spice is the lumped centre-tapped transformer (2.0 nH and
 1.6 nH differential, k = 0.75, Q 15 a winding at 2.44 GHz), which stays
-outside the drawn core. cir/wires.spice holds the estimated wire loads of the
-blocks that are not drawn yet, and cir/guitank.spice is the top level.
+outside the drawn core. cir/wires.spice holds the estimated loads of the
+routes between cells, and cir/guitank.spice is the top level.
+
+## Layout
+
+The pair and the bank are drawn by layout/pair.tcl and layout/bank.tcl in
+Magic from the kit's device generators. The pair's two devices are
+interdigitated in a common-centroid row with dummy fingers and a guard ring,
+and their drains and gates leave on one edge as mirror images. The bank's
+units sit in two mirrored arrays, each in a ring of dummy units, with bits 1
+to 4 point-symmetric about each array's centre and each switch below its
+units. `make layout` writes build/layout/pair.gds and build/layout/bank.gds,
+and `make -C layout png` draws doc/pair.png and doc/bank.png.
+
+| Cell | Area | Wiring capacitance | Configuration |
+|---|---|---|---|
+| pair | 1159 um2 | 191 fF | signoff/pair.toml |
+| bank | 35101 um2 | 1187 fF | signoff/bank.toml |
+
+Each drawn cell has a configuration of kind analog that requires zero DRC
+errors in Magic and in the kit's KLayout deck, an LVS match by netgen and one
+row on the extracted cell alone, and carries one planted layout fault. The
+extractions hold capacitance only, and signoff/guitank.toml simulates them in
+place of the schematics.
 
 ## Use
 
-Two commands do all of the set-up on a fresh machine. `make` simulates the
-whole circuit at typical (code 16) and prints its frequency, swing and power.
-`make check` compiles the Python, runs the tests (pytest) and runs
-`signoff run` on every configuration in signoff/. `.ci/run` installs what
-these need and calls `make check`. `make sweeps` runs the longer sweeps that
-stay outside CI and writes doc/sweeps.rst.
+Two commands do all of the set-up on a fresh machine. `make` installs the
+Python packages of requirements.txt, simulates the whole circuit at typical
+(code 16) from power-up and prints its figures. `make check` installs the
+packages, compiles the Python, builds the layout, runs the tests (pytest) and
+runs `signoff run` on every configuration in signoff/. `.ci/run` installs
+what these need and calls `make check`. `make sweeps` runs the longer sweeps
+that stay outside CI and writes doc/sweeps.rst.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of
-this machine), ngspice, Python 3 with numpy and pytest, and make. Only a last
-line of SIGNOFF PASS from `signoff run` is signed off. A last line of SIGNOFF
-OPEN means that every failing item is listed in signoff/pending, which CI
-prints.
+this machine), ngspice, Magic, Netgen, KLayout, Python 3 and make. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. A last line of
+SIGNOFF OPEN means that every failing item is listed in signoff/pending,
+which CI prints.
 
 ## Verification
 
-Every figure comes from the configuration signoff/guitank.toml (kind models),
-which includes signoff/guitank.limits.toml, the locked limits, unchanged. All
-blocks are simulated as transistors on the schematic with junction areas and
-the estimated wire loads. The benches are in tb/. The whole-circuit benches
-(function, pushing, coverage) first trim the reference from one itest
-measurement at 27 C and 1.8 V, then power up the circuit with the core
-disabled until the bias and the regulator have settled, and then enable the
-core and kick one drain with a 40 ps current pulse. The frequency is taken
-from the rising crossings of the divider input over at least 200 carrier
-cycles. Transients use a 10 ps step while the core runs. In tank-only
-transients at tt, run while the core was sized and not part of CI, a 10 ps
-step read the frequency 0.18% below a 2 ps step and a 5 ps step 0.04% below.
-Both supply ends of the pushing bench use the same step, so this offset
-cancels in its difference.
+Every figure of the specification comes from the configuration
+signoff/guitank.toml (kind models), which includes
+signoff/guitank.limits.toml, the locked limits, unchanged. It lists the six
+leaf cells, simulates the pair and the bank from their extracted layouts
+(capacitance only) and the other four as schematics with junction areas, and
+adds rows of the project's own for the regulator and for the enable held
+high through the ramp. signoff/crossings.toml holds the regulator loop at the
+crossings of the ranges (fast and hot at 1.62 V, and the passives against
+the transistors), and signoff/pair.toml and signoff/bank.toml sign off the
+drawn cells. The benches are in tb/.
 
-A whole-circuit run costs about 2.5 ms of CPU a time point, so each run has
-two parts. The power-up part ramps the supply in 200 ns and runs for 3 us at
-a 1 ns step with the core disabled, until the bias and the regulator have
-settled. The enable sequence then runs at a 10 ps step, starting from the
-power-up's last node voltages as nodesets, and checks that it starts from the
-same vtank. The stress figure covers both parts.
+The function bench trims the reference from one itest measurement at 27 C
+and 1.8 V, then runs the real power-up in one transient at a 10 ps step: the
+supply ramps in 200 ns with no operating point solved after it, the core is
+enabled 10 ns after vtank has settled within 0.8 mV and the macro is ready
+(a coarse run of the same ramp finds that time), disabled after 300 ns and
+enabled again after 30 ns. Each enable kicks one drain with 0.8 fC, about
+0.5 mV. The swing time runs from the enable edge until 400 mVpp is reached
+and held. Frequency, swing and power are read in a window that opens once
+vtank is within 1 mV and the drain amplitude within 1% of their final values
+and holds at least 200 cycles, and stress covers the whole run. The bench also
+prints the drain's third harmonic against the fundamental, the tail-current
+step at the enable, the vtank step at both enables and the kick.
 
-In the last two runs of `.ci/run` in a clean clone on the 8 cores of this
-machine, the whole of it took 12.4 and 12.5 minutes of wall time (95 and 96
-minutes of CPU), nearly all of it in `signoff run`.
+Pushing, coverage and the load step start from a solved operating point with
+en low, after checking there that the bias has left its zero-current state
+(itest above 50 uA) and that the filtered tail gate is within 1 mV of its
+mirror reference, and open the same settled window. Every transient bench
+prints the CPU time of its longest run. In tank-only transients at tt, run
+while the core was sized and not part of CI, a 10 ps step read the frequency
+0.18% below a 2 ps step and a 5 ps step 0.04% below. Both supply ends of the
+pushing bench use the same step, so this offset cancels in its difference.
+
+CI_TIME
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cir | one cell a file, the transformer model, the top level, estimated wire loads |
+| layout | Magic Tcl of the pair and the bank, and the plot script |
 | tb | ngspice decks, the whole-circuit fixture and the command benches |
 | guitank | Python: tank equations, trim procedure, measurements, search |
 | signoff | the sign-off configuration, the copied limits and the pending list |
-| doc | design review table, design failures, sweeps |
-| tests | pytest, with test inputs in tests/cases |
+| doc | design review table, design failures, sweeps, layout plots |
+| tests | pytest, with test inputs in tests/cases and planted faults in tests/faults |
