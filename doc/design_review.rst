@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before circuit work against the specification and the
 locked limits. Eight faults came back, each with a failing case worked by hand.
-Every fix below is in the circuit as first built. The last column names the
-bench or run that covers the finding, and the results table of the README
-gives the figures of its last run.
+A second round reviewed the regulator and enable revision, the first circuit
+was then read against the plan, and a further reading of the plan added one
+case. Every fix below is in the circuit. The last column names the bench or
+run that covers each finding, with its figure from the last full
+``signoff run`` of signoff/guitank.toml by ``.ci/run`` in a clean clone on
+2026-12-22, unless it names a sweep of doc/sweeps.rst.
 
 .. list-table::
    :header-rows: 1
@@ -27,32 +30,35 @@ gives the figures of its last run.
        secondary centre tap.
      - function bench with a broadband kick into one drain at codes 0, 16 and
        31 at every corner (f_mhz near 7.3 GHz would show the wrong mode); every
-       run oscillates at the carrier, 2140 to 2774 MHz. ``make sweeps`` runs the
-       AC loop gain: 1.95 to 3.86 at the carrier and -0.41 to -0.68 at the second
-       peak (doc/sweeps.rst)
+       run oscillates at the carrier, 2140 to 2774 MHz. ``make sweeps`` runs
+       the AC loop gain: 1.95 to 3.86 at the carrier and -0.41 to -0.68 at the
+       second peak (doc/sweeps.rst)
    * - 2
      - The regulator has two integrators. With the core off only leakage
        flows in the pass device, and with the core on its tail is a current
        source, so both poles sit far below crossover and the phase margin
        at en = 0 is near zero.
      - high
-     - A bleeder on vtank, now the 200 uA feedback divider. The amplifier,
-       pass device, rail capacitor and load are compensated as one loop,
-       with the 294 pF rail capacitor as the dominant pole and a zero near
-       4 MHz, so no Miller capacitor is left.
-     - regulator_loop at en = 0 and 1, every corner, with the real core,
-       bank, buffer and transformer as load: at least 54.2 degrees and
-       12.2 dB
+     - A 100 uA bleeder on vtank. The two-stage Miller OTA, the pass device,
+       the 1.23 nF rail and the load are compensated as one loop, which
+       crosses over on the rail's slope, with a nulling resistor in series
+       with the Miller capacitor across the inverting second stage.
+     - regulator_loop at en = 0 and 1, every corner, with the core, pair, bank,
+       buffer and transformer as load and a bench load swept from 0.3 to 10 mS:
+       at least 57.7 degrees and 11.9 dB (ss_cold); at the crossings at least
+       57.5 degrees and 13.2 dB; the same at the crossings in
+       signoff/crossings.toml
    * - 3
      - If the bias starts late, the OTA wakes with vtank at 0 and pulls the
        pass gate low. About 20 mA then charges vtank to vdd, and an enable
        onto 1.98 V puts the drain peak at 2.13 V.
      - high
-     - The pass gate is held at vdd until the bias runs, and the bleeder
-       discharges vtank.
-     - function bench at every corner: supply ramp, enable, disable, enable,
-       with stress_v over the whole run (at most 1.912 V);
-       regulator_startup with the bias early and late (vtank at most 1.275 V)
+     - The pass gate is held at vdd until the bias runs, the reference ramps
+       linearly from the moment ireg flows, and the bleeder discharges vtank.
+     - function bench at every corner, supply ramp, enable, disable, enable,
+       with stress over the whole run: at most 1.880 V (ff_hot, code 0);
+       regulator_startup with the bias early and late, bleeder only and loaded:
+       vtank at most 1.201 V
    * - 4
      - The search hangs when the prescaler stops, and a runaway prescaler
        (2934 counts from a third-harmonic mode) wraps an 11-bit counter to
@@ -72,9 +78,9 @@ gives the figures of its last run.
      - A CTAT branch in the bias keeps its outputs flat within 10% over
        temperature, and the tail is sized from I R / pi (3.1 mA for 0.5 V at
        code 16).
-     - function bench at codes 0 and 31 at ss_cold and ff_hot (swing at
-       least 559 mVpp, stress at most 1.912 V); ``make sweeps`` records the
-       trimmed reference from -40 to 85 C (doc/sweeps.rst)
+     - function bench at codes 0 and 31 at ss_cold and ff_hot: swing at least
+       544 mVpp, stress at most 1.880 V; ``make sweeps`` records the trimmed
+       reference from -40 to 85 C
    * - 6
      - Dropout was checked at the smallest current. At 1.62 V and 85 C the
        pass device carries the most current with the least mobility and its
@@ -84,9 +90,9 @@ gives the figures of its last run.
      - The pass device is sized at 1.62 V and 85 C, ss and ff, at the
        largest load (about 6 mA), with 50 mV above Vdsat.
      - pushing bench, which prints the pass device's Vsd minus Vdsat
-       (pass_headroom_mv) in its 1.62 V run at every corner; ``make sweeps``
-       runs the regulator at 1.62 V and 85 C at ss and at ff with 6 mA
-       (doc/sweeps.rst)
+       (pass_headroom_mv) in its 1.62 V run at every corner: at least 216 mV
+       (ff_hot); ``make sweeps`` runs the regulator at 1.62 V and 85 C at ss
+       and at ff with 6 mA
    * - 7
      - The 1 MHz ripple column listed the bias and buffer paths below their
        DC values with no filter named and no reserve, and a buffer on vdd
@@ -97,7 +103,8 @@ gives the figures of its last run.
        an RC filter with a corner near 100 kHz that stays charged while the
        core is disabled, and the model carries the buffer's delay term.
      - not built yet: the model bench (sideband_dbc) is listed in
-       signoff/pending
+       signoff/pending. The measured paths are in the supply path sweep, and
+       the restated column is under R1 below
    * - 8
      - A binary bank from 1.84 pF puts code 16 at 2416 MHz, only 16 MHz
        inside the band, and a blanket 12% MIM shift understates small units
@@ -106,8 +113,210 @@ gives the figures of its last run.
      - The bank is centred so that code 16 lands between 2.42 and 2.46 GHz
        at tt, its range is sized from the shift of each kind of capacitance,
        and the LSB step stays at most 14 MHz at every corner.
-     - function_typical row at tt (code 16 at 2429 MHz); the bank bench
-       prints the small-signal resonance at codes 0, 16 and 31, the step at
-       2.44 GHz and the margins at every corner. On the transistors code 31
-       lands at 2422 MHz at ff_hot, about 2 MHz short of the one-step-plus-10-MHz
-       margin below 2.44 GHz, while the coverage search still finds 2441 MHz
+     - function_typical row at tt: code 16 at 2437.2 MHz; the bank bench prints
+       the small-signal resonance at codes 0, 16 and 31 of the extracted bank,
+       the step at 2.44 GHz and the margins at every corner: code 0 at least 48
+       MHz beyond 2.44 GHz plus a step and 10 MHz (ss_cold), code 31 at least
+       6.9 MHz beyond it on the other side (ff_hot), step at 2.44 GHz at most
+       13.5 MHz, code 16 at 2421.5 MHz at tt; in oscillation code 31 at ff_hot
+       lands at 2418.8 MHz
+
+Second round: the regulator and enable revision
+-----------------------------------------------
+
+The first circuit showed that the regulator cannot carry the core's enable
+step, so the plan moved to a two-stage Miller regulator that never sees the
+step, with the enable steering the tail between the pair and a dummy. The
+revised plan was reviewed again, and five faults came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The drawn core was given to the cell core, which also holds the tail
+       mirror, the filter, the divider and Cp. LVS of a drawn pair against
+       all of core fails, and a pair cell under a listed core is hidden by
+       its parent, so pushing and coverage could never run on the
+       extraction.
+     - high
+     - The pair with its steering switches and dummy is a leaf cell of its
+       own (cir/pair.spice), core keeps the rest as a schematic, the six
+       leaf cells are listed and the top level is only included.
+     - LVS of pair and bank in signoff/pair.toml and signoff/bank.toml;
+       pushing and coverage in signoff/guitank.toml run on the extracted
+       pair and bank
+   * - 10
+     - en may be high while the supply ramps. The tank then starts inside
+       the regulator's start transient, and vtank at its 1.3 V start-up
+       bound puts the code-0 drain peak at ff_hot at 2.04 V.
+     - high
+     - The core qualifies en with its own ready signal (bias started, vtank
+       above 0.966 of vref, then 200 ns), and the regulator's start-up peak
+       is now 1.20 V.
+     - row stress_enable_early: function bench at ff_hot, code 0, en high
+       through the ramp, 1.881 V
+   * - 11
+     - A dummy that is a plain switch to vtank moves the tail node by up to
+       0.85 V at each enable, and the regulator sees a 0.76 mA step after
+       all.
+     - medium
+     - The dummy is a copy of the pair (gates at vgate, drains at vtank),
+       both steering gates run from vtank-level logic, and the filtered gate
+       has 29 pF.
+     - function bench prints the tail-current step at the enable and its
+       settling (60 to 191 uA, settled within 1% in 14 to 30 ns); the vtank
+       step at enable and disable is at most 4.09 mV (tt, code 0) against the 5
+       mV budget
+   * - 12
+     - With steering, the AC runs at en 0 and 1 both see the buffer idling
+       at its trip point, while the running buffer presents much less. A
+       loop whose output pole sits just above crossover on the idle load
+       loses its margin while the core runs.
+     - medium
+     - Found in the circuit as well: with a 12.8 pF rail, vtank rang by
+       90 mV at 13 MHz for 400 ns after the enable at code 0. The regulator
+       now crosses over on the slope of a 1.23 nF rail capacitor, with the
+       vtank pole far below crossover at every load, so crossover and margin
+       do not depend on the load conductance. This replaces the plan's rule
+       that no pole below crossover may depend on the load.
+     - row regulator_load_step (100 uA on vtank with the core oscillating,
+       codes 0 and 31, every corner, ringing at most 23%): ringing at most
+       0.32%, dip at most 0.66 mV; regulator_loop sweeps a bench load of 0.3 to
+       10 mS and holds the worst margin: crossover within 1% over the sweep at
+       a fixed current, margins at least 57.7 degrees and 11.9 dB
+   * - 13
+     - A real power-up in every transient bench costs about 600,000 steps
+       at the window's step before anything is measured.
+     - medium
+     - Only the function bench runs the real power-up. Pushing, coverage and
+       the load step start from a solved operating point with en low, after
+       checking that the bias runs and that the filtered tail gate equals
+       its mirror reference.
+     - every transient bench prints its longest run's CPU time (cpu_s) and its
+       operating-point checks; the longest runs took 7 to 11 minutes of CPU in
+       the function bench and about 3 minutes in pushing, coverage and the load
+       step
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read, netlist and waveforms, against the plan.
+These are the faults found there and what now covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - vtank moved 8.4 mV between the two supply ends, and the frequency
+       moved -144 to +100 MHz/V of vtank with a sign that changed across the
+       bank, far above the small-signal tank's 3.5 MHz/V.
+     - A sweep with each supply of the core from its own bench source found
+       two causes. Settled, the path was the gate bias: the primary centre
+       tap sat on vtank and the secondary's on a divider from vref, so vtank
+       alone moved the drains against the gates and the pair's triode depth
+       (9 to 21 MHz/V). The gate divider and its decaps now hang from vtank.
+       The sign change across the bank matches the amplitude path, which
+       changes sign across the bank too and was read in an unsettled window
+       (R4). Settled, it moves the frequency by at most 0.22 MHz per % of
+       tail current.
+     - supply path sweep in doc/sweeps.rst (``make sweeps``): 0.62, 2.56
+       and 4.08 MHz/V of vtank at codes 0, 16 and 31 at tt. The plan's
+       2 MHz/V is not reached at code 31, so the ripple column is restated
+       from these figures: with 4.08 MHz/V, only the plan's 20 dB of
+       rejection at 1 MHz and the buffer's 166 ps/V of delay, 10 mV at 1 MHz
+       gives about -52 dBc, and with the measured 44 dB far less. The
+       ripple row itself needs the model and stays in signoff/pending
+   * - R2
+     - The regulator was a single-stage PMOS-pair amplifier, not the
+       specification's two-stage Miller OTA, with 35 dB of DC rejection and
+       a 60 mV droop at every enable.
+     - A two-stage Miller OTA with an NMOS pair drives the pass device; the
+       enable steers the tail to a dummy, so the regulator's load does not
+       step. Its rail is sized for rejection and stability.
+     - regulator_rejection_dc (at least 50 dB): at least 68.2 dB, and at least
+       43.9 dB at 1 MHz; regulator_loop, regulator_psrr and regulator_startup
+       at every corner, and the loop at the crossings in
+       signoff/crossings.toml; vtank step at enable and disable at most 4.09 mV
+       (tt, code 0)
+   * - R3
+     - The start-up was measured from a DC operating point, which always
+       left the tail filter fully charged, and with a 40 fC kick.
+     - The filter is precharged through a transmission gate until ready,
+       the tail is switched after the filter, and the steering is fast. The
+       function bench runs from the supply ramp through both enables in one
+       transient, enables once vtank has settled and the macro is ready,
+       kicks with 0.8 fC and times 400 mVpp from the enable edge until it is
+       reached and held.
+     - function bench, every corner and code: at most 32.6 ns (ss_cold, code
+       31), kick 0.41 to 0.50 mV
+   * - R4
+     - The pushing window opened 60 ns after the enable, while vtank and the
+       amplitude were still settling.
+     - Every window opens once vtank is within 1 mV and the drain amplitude
+       within 1% of their final values, and both drifts are printed.
+     - pushing at every corner and code and under mismatch: at most 0.075 MHz
+       (ff_hot, code 0) and 0.011 to 0.014 MHz under mismatch, with the vtank
+       drift within 1.0 mV and the amplitude drift within 1.03% over every
+       window
+   * - R5
+     - No figure showed the class-F3 shaping.
+     - The function bench prints the drain's third harmonic against the
+       fundamental, and a sweep moves the second peak.
+     - function bench (h3_ratio, h3_phase_deg): 0.038 to 0.086 of the
+       fundamental, at 87 to 161 degrees from three times its phase, so the top
+       is only partly flattened; primary capacitance sweep in doc/sweeps.rst:
+       second peak at 2.71, 2.99 and 3.41 times the carrier, pushing 0.006,
+       0.012 and 0.015 MHz
+   * - R6
+     - Code 31 landed at 2422 MHz at ff_hot, short of the plan's margin,
+       and the drawn core moves every corner down.
+     - The bank was recentred on the extracted pair and bank (trim plate
+       removed, fixed plates narrowed).
+     - bank bench at every corner (AC, extracted): code 0 at least 48 MHz
+       beyond 2.44 GHz plus a step and 10 MHz (ss_cold), code 31 at least 6.9
+       MHz beyond it on the other side (ff_hot), step at 2.44 GHz at most 13.5
+       MHz, code 16 at 2421.5 MHz at tt; in oscillation code 31 at ff_hot lands
+       at 2418.8 MHz
+   * - R7
+     - A stray simulator log sat at the root, and neither make target
+       installed the Python packages.
+     - The log is gone, and ``make`` and ``make check`` install
+       requirements.txt first.
+     - ``make deps``, called by both targets
+   * - R8
+     - The revised plan's own findings 9 to 13.
+     - See the second-round table above.
+     - as listed there
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The 100 kHz tail filter prevents a 100 ns start if it is half charged
+       at the enable, every later enable fails if disable discharges it, and
+       a bench with a large kick and a first-crossing swing time hides both.
+     - The filter is precharged through a bypass until ready, the disable
+       only steers the tail to the dummy and never touches the filter, and
+       the bench enables as soon as vtank settles, kicks with about 0.5 mV
+       and times the swing until it is reached and held.
+     - function bench, both enables at every corner and code: at most 32.6 ns
+       (ss_cold, code 31)

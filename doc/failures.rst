@@ -250,6 +250,22 @@ Uneven code steps
    buses 0.3 um apart coupled up to 38 fF between bits 3 and 4. The buses are
    now 1.6 um apart and stop at their highest row, which gives 19.6 fF.
 
+Larger units against the MIM spacing rules
+   Units of 5.5 um in the 5.2 um array failed capm.11, capm.2b and met4.5b,
+   because the generator's bottom plate reaches 0.93 um beyond the MIM on
+   the contact side, and the dummy shorting metal4 stopped short of the
+   moved contact strip, which also left the dummy top plates floating. Every
+   offset of the array is now derived from the unit size, with pitches of
+   unit + 3.0 um across and unit + 1.6 um down.
+
+Carry steps of the bank
+   The drawn bits add about 27.7 fF a unit, but bit 0 only 24.7 fF, because
+   every bit carries a fixed wiring cost, and the steps into a new bit were
+   up to 36 fF against 23 fF. Bit 0 and bit 4 now use each other's bus
+   pairs, which gives 25.9 fF for bit 0 and a largest step of 33.2 fF. The
+   remaining spread is placed so that no corner brackets 2.44 GHz with a
+   carry into bit 2 or bit 4.
+
 Benches
 -------
 

@@ -34,38 +34,57 @@ and vtank is in its window.
 
 ## Results
 
-Every figure below is from the transistors of all five blocks on the
-schematic, with junction areas and the estimated wire loads of
-cir/wires.spice. None is from an extracted layout or from the model. Each is
-the worst over the corners (tt, ss_cold, ff_hot) and the row's codes or
-samples, as the full `signoff run` of signoff/guitank.toml made it in a clean
-clone by `.ci/run` on 2026-12-21 (verdict SIGNOFF OPEN). The trim column
-says whether the figure was taken after the reference trim.
+Every figure below is from the transistors of all six cells, with the pair
+and the bank extracted from their layouts (capacitance only) and the other
+four as schematics with junction areas and the estimated route loads of
+cir/wires.spice. None is from the model. Each is the worst over the corners
+(tt, ss_cold, ff_hot) and the row's codes or samples, as the full `signoff
+run` of signoff/guitank.toml made it in a clean clone by `.ci/run` on
+2026-12-22 (verdict SIGNOFF OPEN, the open rows being those of
+signoff/pending). The trim column says whether the figure was taken after
+the reference trim.
 
 | Row | Limit | Result | Where | Trim | Bench |
 |---|---|---|---|---|---|
-| Pushing, 1.62 to 1.98 V | at most 2 MHz | 1.39 MHz | ss_cold, code 0 | after | pushing |
-| Pushing, 8 mismatch samples | at most 2 MHz | 0.62 MHz | tt, code 16 | after | pushing |
-| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2436.1 to 2441.9 MHz | ss_cold to tt | after | coverage |
-| Swing at the divider input | at least 400 mVpp | 559 mVpp | ss_cold, code 31 | after | function |
-| Enable to 400 mVpp | at most 100 ns | 72.4 ns | ss_cold, code 31 | after | function |
-| Power, all blocks | at most 15 mW | 8.59 mW | tt, code 0 | after | function |
+| Pushing, 1.62 to 1.98 V | at most 2 MHz | 0.075 MHz | ff_hot, code 0 | after | pushing |
+| Pushing, 8 mismatch samples | at most 2 MHz | 0.014 MHz | tt, code 16 | after | pushing |
+| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2437.2 to 2445.5 MHz | tt to ff_hot | after | coverage |
+| Swing at the divider input | at least 400 mVpp | 544 mVpp | ss_cold, code 31 | after | function |
+| Enable to 400 mVpp | at most 100 ns | 32.6 ns | ss_cold, code 31 | after | function |
+| Power, all blocks | at most 15 mW | 7.17 mW | tt, code 0 | after | function |
 | Reference current at 27 C | 95 to 105 uA | 99.21 to 100.67 uA | tt, 1.62 V | after | bias_trim |
 | Reference current, 16 mismatch samples | 95 to 105 uA | 98.12 to 101.76 uA | tt | after | bias_trim |
-| Smallest bank step | at least 0 fF | 21.7 fF | ff_hot | none | bank |
-| Smallest bank step, 30 mismatch samples | at least 0 fF | 25.4 fF | tt | none | bank |
-| Largest voltage on a core device | at most 1.98 V | 1.912 V | ff_hot, code 0 | after | function |
-| Middle code at typical | 2400 to 2483.5 MHz | 2429.4 MHz | tt, code 16 | after | function |
-| Swing at the middle code | at least 400 mVpp | 1427 mVpp | ss_cold, code 16 | after | function |
-| Regulator phase margin, core off and on | at least 45 deg | 54.2 deg | ss_cold, core on | none | regulator_loop |
-| Regulator gain margin, core off and on | at least 10 dB | 12.2 dB | ss_cold, core on | none | regulator_loop |
+| Smallest bank step | at least 0 fF | 19.6 fF | ff_hot | none | bank |
+| Smallest bank step, 30 mismatch samples | at least 0 fF | 23.4 fF | tt | none | bank |
+| Largest voltage on a core device | at most 1.98 V | 1.880 V | ff_hot, code 0 | after | function |
+| Middle code at typical | 2400 to 2483.5 MHz | 2437.2 MHz | tt, code 16 | after | function |
+| Swing at the middle code | at least 400 mVpp | 1423 mVpp | ss_cold, code 16 | after | function |
+| Regulator phase margin, core off and on | at least 45 deg | 57.7 deg | ss_cold | none | regulator_loop |
+| Regulator gain margin, core off and on | at least 10 dB | 11.9 dB | ss_cold | none | regulator_loop |
 | Reference start-up after 1.62 V | at most 10 us | 0.74 us | ss_cold, 1 us ramp | before | bias_startup |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -124.4 dBc/Hz | ff_hot | none | noise |
-| Regulator rejection at DC (plan budget) | at least 50 dB | 35.1 dB, unmet | ss_cold | none | regulator_psrr |
-| Regulator rejection at 1 MHz (plan budget) | at least 20 dB | 23.0 dB | ss_cold | none | regulator_psrr |
-| vtank peak at power-up (plan budget) | at most 1.3 V | 1.275 V | ss_cold | none | regulator_startup |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -123.3 dBc/Hz | ff_hot | none | noise |
+| Regulator rejection at DC (plan) | at least 50 dB | 68.2 dB | ss_cold | none | regulator_psrr |
+| Regulator rejection at 1 MHz (plan) | at least 20 dB | 43.9 dB | ff_hot | none | regulator_psrr |
+| vtank peak at power-up (plan) | at most 1.3 V | 1.201 V | ff_hot | none | regulator_startup |
+| vtank settled after the bias starts (plan) | at most 2 us | 1.78 us | ss_cold | none | regulator_startup |
+| Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 0.32% | ff_hot, code 0 | after | load_step |
+| Core device voltage with en high through the ramp | at most 1.98 V | 1.881 V | ff_hot, code 0 | after | function |
 
-The search trim, the ripple sidebands and the model's agreement need the Verilog-A model and the search logic, which are not built yet. They stay in signoff/pending with the other open items, and so does the DC rejection of the regulator.
+The function bench also prints figures that hold no row. Over every corner
+and code, the vtank step at an enable or a disable is at most 4.09 mV (plan
+budget 5 mV), the tail current moves by 60 to 191 uA when it is steered into
+the pair and settles within 1% in 14 to 30 ns, the kick moves a drain by 0.41
+to 0.50 mV, and the drain's third harmonic is 0.038 to 0.086 of the
+fundamental at 87 to 161 degrees from three times the fundamental's phase
+(180 degrees flattens the top).
+
+signoff/crossings.toml holds the regulator loop at the crossings (at least
+57.5 degrees and 13.2 dB in the same run), and signoff/pair.toml and
+signoff/bank.toml end in SIGNOFF PASS.
+
+The search trim, the ripple sidebands and the model's agreement need the
+Verilog-A model and the search logic, which are not built yet. They stay in
+signoff/pending with the other open items.
 
 ## Ports
 
@@ -93,7 +112,9 @@ The search trim, the ripple sidebands and the model's agreement need the Verilog
 cir/transformer.spice is the lumped centre-tapped transformer (2.0 nH and
 1.6 nH differential, k = 0.75, Q 15 a winding at 2.44 GHz), which stays
 outside the drawn core. cir/wires.spice holds the estimated loads of the
-routes between cells, and cir/guitank.spice is the top level.
+routes between cells, and cir/guitank.spice is the top level. The
+regulator's rail capacitor is 96 MIM units of 80 um, about 0.62 mm2, by far
+the largest part of the macro.
 
 ## Layout
 
@@ -101,15 +122,17 @@ The pair and the bank are drawn by layout/pair.tcl and layout/bank.tcl in
 Magic from the kit's device generators. The pair's two devices are
 interdigitated in a common-centroid row with dummy fingers and a guard ring,
 and their drains and gates leave on one edge as mirror images. The bank's
-units sit in two mirrored arrays, each in a ring of dummy units, with bits 1
-to 4 point-symmetric about each array's centre and each switch below its
-units. `make layout` writes build/layout/pair.gds and build/layout/bank.gds,
+units (5.5 um MIM) sit in two mirrored arrays, each in a ring of dummy
+units, with bits 1 to 4 point-symmetric about each array's centre and each
+switch below its units. `make layout` writes build/layout/pair.gds and build/layout/bank.gds,
 and `make -C layout png` draws doc/pair.png and doc/bank.png.
+
+The figures below are from the same `.ci/run` as the results.
 
 | Cell | Area | Wiring capacitance | Configuration |
 |---|---|---|---|
 | pair | 1159 um2 | 191 fF | signoff/pair.toml |
-| bank | 35101 um2 | 1187 fF | signoff/bank.toml |
+| bank | 35826 um2 | 1218 fF | signoff/bank.toml |
 
 Each drawn cell has a configuration of kind analog that requires zero DRC
 errors in Magic and in the kit's KLayout deck, an LVS match by netgen and one
@@ -168,7 +191,11 @@ while the core was sized and not part of CI, a 10 ps step read the frequency
 0.18% below a 2 ps step and a 5 ps step 0.04% below. Both supply ends of the
 pushing bench use the same step, so this offset cancels in its difference.
 
-CI_TIME
+The last `.ci/run` in a clean clone on the 8 cores of this machine took
+42 minutes of wall time while `make sweeps` ran beside it, nearly all of it
+in `signoff run` of signoff/guitank.toml. The function bench's runs cost 7 to
+11 minutes of CPU each, because each carries the whole power-up at a 10 ps
+step.
 
 ## Layout of the repository
 
