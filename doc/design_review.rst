@@ -171,8 +171,9 @@ revised plan was reviewed again, and five faults came back.
        has 29 pF.
      - function bench prints the tail-current step at the enable and its
        settling (60 to 191 uA, settled within 1% in 14 to 30 ns); the vtank
-       step at enable and disable is at most 4.09 mV (tt, code 0) against the 5
-       mV budget
+       step at enable and disable is at most 4.09 mV (tt, code 0, row
+       enable_step) against the 5 mV budget, and 5.86 mV at the low-passive
+       crossing, open in signoff/pending
    * - 12
      - With steering, the AC runs at en 0 and 1 both see the buffer idling
        at its trip point, while the running buffer presents much less. A
@@ -248,7 +249,8 @@ These are the faults found there and what now covers them.
        43.9 dB at 1 MHz; regulator_loop, regulator_psrr and regulator_startup
        at every corner, and the loop at the crossings in
        signoff/crossings.toml; vtank step at enable and disable at most 4.09 mV
-       (tt, code 0)
+       (tt, code 0), and 5.86 mV at ss and -40 C with low passives, code 0,
+       which stands open in signoff/pending
    * - R3
      - The start-up was measured from a DC operating point, which always
        left the tail filter fully charged, and with a 40 fC kick.

@@ -190,6 +190,13 @@ Regulator ringing with the core running
    does not depend on the load, and its 5 to 9 ohm output impedance holds
    the step to a few millivolts.
 
+Enable step at the low-passive crossing
+   At ss and -40 C with low resistors and capacitors, vtank moves 5.86 mV at
+   the enable of code 0, against the plan's 5 mV (the three corners read at
+   most 4.09 mV). The nulling resistor runs low there, and gm1 times rz sets
+   the output impedance that the buffer's start-up current sees. Not mended
+   yet, and held as an open row of signoff/crossings.toml.
+
 Short lengths in the OTA
    With 0.35 um loads and second stage, the DC loop gain fell to 50 dB at
    ff_hot, vtank sat 34 mV low and the DC rejection read 47 dB at the fast,

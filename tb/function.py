@@ -22,16 +22,17 @@ def main():
           f"trim {trim} from {untrimmed:.2f} uA, en {'high through the ramp' if early else 'low until settled'}",
           file=sys.stderr)
 
-    # enable as soon as vtank has settled within 1 mV and the macro is ready, as a coarse run of the same ramp finds it
+    # enable as soon as vtank has settled and the macro is ready, as a coarse run of the same ramp finds it
     settle, vtank_final, ready = whole.power_up(env, directory, "function", vsupply, code, trim)
-    print(f"power-up: ready at {ready * 1e6:.3f} us, vtank within 1 mV at {settle * 1e6:.3f} us", file=sys.stderr)
+    print(f"power-up: ready at {ready * 1e6:.3f} us, vtank within 0.8 mV at {settle * 1e6:.3f} us", file=sys.stderr)
     first = max(settle, ready) + 10e-9
+    kicked = (ready if early else first) + whole.KICK_DELAY
     disable = first + whole.FIRST_ON
     second = disable + whole.OFF
     stop = second + whole.SECOND_ON
     edges = [disable, second] if early else [first, disable, second]
     sources = [whole.enable_source(vsupply, edges, early),
-               whole.kick_source([(ready if early else first) + whole.KICK_DELAY, second + whole.KICK_DELAY])]
+               whole.kick_source([kicked, second + whole.KICK_DELAY])]
     waves, _ = whole.transient(env, directory, "function", vsupply, code, trim, sources, stop, held=0)
 
     time = waves["time"]
@@ -46,8 +47,7 @@ def main():
         if abs(at_enable - vtank_final) > whole.SETTLED_VOLTS:
             raise measure.MeasurementError(
                 f"vtank is {at_enable:.4f} V at the enable, not within 1 mV of its settled {vtank_final:.4f} V")
-        print(f"vtank settles within 1 mV {settle * 1e6:.3f} us after the ramp starts, at {vtank_final:.4f} V; "
-              f"{at_enable:.4f} V at the enable", file=sys.stderr)
+        print(f"vtank settles at {vtank_final:.4f} V, {at_enable:.4f} V at the enable", file=sys.stderr)
 
     steady = whole.settled_oscillation(waves, first, disable, vsupply, env["vref"], "first enable")
     swing_first = whole.swing_time(waves, first, disable)
@@ -61,7 +61,7 @@ def main():
     vtank_step = whole.supply_step(waves, second, stop)
     if not early:
         vtank_step = max(vtank_step, whole.supply_step(waves, first, disable))
-    kick = whole.kick_size(waves, first + whole.KICK_DELAY)
+    kick = whole.kick_size(waves, kicked)
     name, seconds = simulate.longest_run()
     print(f"swing time {swing_first * 1e9:.2f} and {swing_second * 1e9:.2f} ns, stress on {device} "
           f"{terminals[0]}-{terminals[1]}, kick {kick * 1e3:.3f} mV, longest run {name}", file=sys.stderr)

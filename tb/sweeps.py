@@ -140,7 +140,7 @@ SWEEPS = [
         "columns": [("loop_carrier", "gain at carrier", 1), ("loop_second", "gain at second peak", 1)],
     },
     {
-        "bench": "function", "at": "code=0,16,31", "log": "command.log", "corners": CROSSINGS,
+        "bench": "function", "at": "code=0,16,31", "log": "command.log", "corners": CROSSINGS, "cores": 3,
         "title": "Crossings: whole circuit from power-up",
         "text": "The function bench at the crossings (transient, extracted pair and bank).",
         "columns": [("f_mhz", "frequency (MHz)", 1), ("swing_mvpp", "swing (mVpp)", 1),
@@ -174,15 +174,17 @@ def run(item, corner, label=None, core=None):
     name = f"{item['bench']}_{corner}" + (f"_{label}" if label else "")
     out = BUILD / name
     command = ["signoff", "sim", CONFIG, item["bench"], "--corner", corner, "--samples", "0",
-               "--out", str(out), "-j", "1"]
+               "--out", str(out), "-j", str(item.get("cores", 1))]
     if item.get("at"):
         command += ["--at", item["at"]]
     if item.get("schematic"):
         command.append("--schematic")
     if core:
         command += ["-D", f"core={core}"]
+    # exit 1 is a row missed at a corner it was not written for, which the table records;
+    # a run that printed nothing is caught below by its missing figures
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     folder = out / "spec" / item["bench"]
     runs = sorted(path for path in folder.glob(f"{corner}*")

@@ -69,10 +69,10 @@ the reference trim.
 | vtank settled after the bias starts (plan) | at most 2 us | 1.78 us | ss_cold | none | regulator_startup |
 | Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 0.32% | ff_hot, code 0 | after | load_step |
 | Core device voltage with en high through the ramp | at most 1.98 V | 1.881 V | ff_hot, code 0 | after | function |
+| vtank step at an enable or a disable (plan) | at most 5 mV | 4.09 mV | tt, code 0 | after | function |
 
 The function bench also prints figures that hold no row. Over every corner
-and code, the vtank step at an enable or a disable is at most 4.09 mV (plan
-budget 5 mV), the tail current moves by 60 to 191 uA when it is steered into
+and code, the tail current moves by 60 to 191 uA when it is steered into
 the pair and settles within 1% in 14 to 30 ns, the kick moves a drain by 0.41
 to 0.50 mV, and the drain's third harmonic is 0.038 to 0.086 of the
 fundamental at 87 to 161 degrees from three times the fundamental's phase
@@ -80,7 +80,12 @@ fundamental at 87 to 161 degrees from three times the fundamental's phase
 
 signoff/crossings.toml holds the regulator loop at the crossings (at least
 57.5 degrees and 13.2 dB in the same run), and signoff/pair.toml and
-signoff/bank.toml end in SIGNOFF PASS.
+signoff/bank.toml end in SIGNOFF PASS. The vtank step row at the crossings
+was added after that run: in `make sweeps` and in a run of
+signoff/crossings.toml alone it reads 5.86 mV at ss and -40 C with low
+passives, code 0, against 5 mV, and it stands in signoff/pending. The row
+enable_step of signoff/guitank.toml was added after the run too, on the
+figure that the function bench already printed there.
 
 The search trim, the ripple sidebands and the model's agreement need the
 Verilog-A model and the search logic, which are not built yet. They stay in
