@@ -6,7 +6,7 @@ This file is written by tb/sweeps.py (``make sweeps``) from runs of signoff sim 
 Open-loop gain at the carrier and at the second peak
 ----------------------------------------------------
 
-Real part of gm/2 times the drain-to-gate transfer of the tank, with the pair cut off, at the two impedance peaks (AC, schematic). A negative gain at the second peak means that the third-harmonic mode cannot start.
+Real part of gm/2 times the drain-to-gate transfer of the tank, with the pair cut off, at the two impedance peaks (AC, schematic, because the pair's gm is read by device name). A negative gain at the second peak means that the third-harmonic mode cannot start.
 
 .. list-table::
    :header-rows: 1
@@ -20,67 +20,170 @@ Real part of gm/2 times the drain-to-gate transfer of the tank, with the pair cu
      - gain at second peak
    * - tt
      - code 0.0
-     - 2.628
-     - 7.604
-     - 2.893
-     - 3.794
-     - -0.6553
+     - 2.782
+     - 7.828
+     - 2.814
+     - 4.388
+     - -0.7294
    * - tt
      - code 16.0
-     - 2.426
-     - 7.399
-     - 3.05
-     - 2.632
-     - -0.5194
+     - 2.521
+     - 7.532
+     - 2.987
+     - 2.72
+     - -0.5382
    * - tt
      - code 31.0
-     - 2.272
-     - 7.268
-     - 3.199
-     - 2.089
-     - -0.444
+     - 2.331
+     - 7.359
+     - 3.157
+     - 2.065
+     - -0.4476
    * - ss_cold
      - code 0.0
-     - 2.487
-     - 7.187
-     - 2.89
-     - 3.63
-     - -0.6185
+     - 2.633
+     - 7.397
+     - 2.81
+     - 4.212
+     - -0.6898
    * - ss_cold
      - code 16.0
-     - 2.288
-     - 6.986
-     - 3.054
-     - 2.479
-     - -0.4868
+     - 2.377
+     - 7.107
+     - 2.989
+     - 2.568
+     - -0.505
    * - ss_cold
      - code 31.0
-     - 2.138
-     - 6.86
-     - 3.208
-     - 1.953
-     - -0.4145
+     - 2.193
+     - 6.94
+     - 3.165
+     - 1.934
+     - -0.4185
    * - ff_hot
      - code 0.0
-     - 2.787
-     - 8.075
-     - 2.898
-     - 3.862
-     - -0.676
+     - 2.951
+     - 8.317
+     - 2.819
+     - 4.448
+     - -0.7513
    * - ff_hot
      - code 16.0
-     - 2.581
-     - 7.867
-     - 3.048
-     - 2.691
-     - -0.5369
+     - 2.684
+     - 8.015
+     - 2.986
+     - 2.766
+     - -0.5544
    * - ff_hot
      - code 31.0
-     - 2.423
-     - 7.731
-     - 3.191
-     - 2.146
-     - -0.4599
+     - 2.488
+     - 7.836
+     - 3.15
+     - 2.109
+     - -0.4619
+
+Second peak against the primary capacitance
+-------------------------------------------
+
+The primary MIM capacitor of the core scaled so that the second peak moves off three times the carrier, code 16 at tt (AC, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - carrier (GHz)
+     - ratio
+     - gain at second peak
+   * - tt
+     - cp 33p8, code 16.0
+     - 2.302
+     - 2.706
+     - -0.4395
+   * - tt
+     - cp 25p3, code 16.0
+     - 2.521
+     - 2.987
+     - -0.5382
+   * - tt
+     - cp 20p2, code 16.0
+     - 2.634
+     - 3.405
+     - -0.5913
+
+Pushing against the position of the second peak
+-----------------------------------------------
+
+The pushing bench with the same scaled primary capacitors, code 16 at tt (transient, extracted pair and bank). The second peak of each variant is in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - pushing (MHz)
+     - vtank change (mV)
+   * - tt
+     - cp 33p8, code 16.0
+     - 0.0058
+     - 0.085
+   * - tt
+     - cp 25p3, code 16.0
+     - 0.0122
+     - 0.085
+   * - tt
+     - cp 20p2, code 16.0
+     - 0.0153
+     - 0.083
+
+Paths from the supply into the frequency
+----------------------------------------
+
+Settled oscillation with every supply of the core from a bench source, so that each path is moved alone (transient, extracted pair and bank). vtank moves every block on the tank supply together, the next columns move the bias supply alone and the tail current alone, and the last five move one block's copy of vtank by 10 mV (centre tap is the primary's).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - vtank (MHz/V)
+     - bias supply (MHz/V)
+     - itail (MHz/%)
+     - core (MHz/V)
+     - pair (MHz/V)
+     - bank (MHz/V)
+     - buffer (MHz/V)
+     - centre tap (MHz/V)
+   * - tt
+     - code 0.0
+     - 0.6188
+     - -0.1534
+     - -0.2161
+     - -32.71
+     - 0.0597
+     - -0.0026
+     - -1.803
+     - 34.15
+   * - tt
+     - code 16.0
+     - 2.558
+     - 0.0327
+     - 0.0467
+     - 0.968
+     - -0.0289
+     - -2.414
+     - -2.52
+     - 6.17
+   * - tt
+     - code 31.0
+     - 4.08
+     - 0.0395
+     - 0.057
+     - 1.592
+     - -0.0348
+     - -0.0419
+     - -2.32
+     - 4.625
 
 Trimmed reference current over temperature
 ------------------------------------------
@@ -239,34 +342,26 @@ itest after the trim at 27 C and 1.8 V, measured at each temperature and supply 
      - 5
      - 100.8
 
-Regulator response to the core enable
--------------------------------------
+Regulator load step
+-------------------
 
-vtank with the real core, bank, buffer and transformer as load, the core enabled at 100 ns and disabled at 250 ns (transient, schematic). Recovery is counted from the enable edge to within 5 mV for good.
+A 100 uA load step on vtank with the running-buffer and idle-buffer loads, regulator alone (transient, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - where
-     - droop (mV)
-     - recovery (ns)
-     - overshoot at disable (mV)
+     - ringing (%)
    * - tt
      - -
-     - 63.16
-     - 107.1
-     - 39.68
+     - 0.01231
    * - ss_cold
      - -
-     - 52.72
-     - 113.8
-     - 33.84
+     - 0.0001288
    * - ff_hot
      - -
-     - 68.98
-     - 96.59
-     - 43.87
+     - 0.07684
 
 Buffer at 2.44 GHz
 ------------------
@@ -338,19 +433,22 @@ Vsd minus Vdsat of the pass device at a 6 mA load (the largest), with the regula
      - where
      - Vsd - Vdsat (mV)
      - rejection at DC (dB)
+     - rejection at 1 MHz (dB)
    * - ff_hot_low_supply
      - -
-     - 198.9
-     - 29.76
+     - 167.7
+     - 65.8
+     - 42.19
    * - ss_hot_low_supply
      - -
-     - 202.5
-     - 32.45
+     - 160.9
+     - 69.17
+     - 42.73
 
 Crossings: regulator loop
 -------------------------
 
-Fast and hot at 1.62 V, and the passives against the transistors (ss and -40 C with low resistors and capacitors, ff and 85 C with high ones), core off and on (AC, schematic).
+Fast and hot at 1.62 V, and the passives against the transistors (ss and -40 C with low resistors and capacitors, ff and 85 C with high ones), core off and on (AC). The same rows are held in CI by signoff/crossings.toml.
 
 .. list-table::
    :header-rows: 1
@@ -361,28 +459,53 @@ Fast and hot at 1.62 V, and the passives against the transistors (ss and -40 C w
      - gain margin (dB)
    * - ff_hot_low_supply
      - en 0.0
-     - 67.57
-     - 21.59
+     - 58.46
+     - 15.99
    * - ff_hot_low_supply
      - en 1.0
-     - 63.2
-     - 14.61
+     - 58.46
+     - 15.99
    * - ss_cold_passives_low
      - en 0.0
-     - 51.91
-     - 23.91
+     - 58.93
+     - 14.36
    * - ss_cold_passives_low
      - en 1.0
-     - 55.45
-     - 12.74
+     - 58.93
+     - 14.36
    * - ff_hot_passives_high
      - en 0.0
-     - 72.61
-     - 20.24
+     - 57.5
+     - 13.18
    * - ff_hot_passives_high
      - en 1.0
-     - 59.34
-     - 13.13
+     - 57.5
+     - 13.18
+
+Crossings: regulator start-up
+-----------------------------
+
+Supply ramps with the bias early and late, bleeder only and loaded (transient, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - peak (V)
+     - settling (us)
+   * - ff_hot_low_supply
+     - -
+     - 1.201
+     - 1.597
+   * - ss_cold_passives_low
+     - -
+     - 1.2
+     - 1.481
+   * - ff_hot_passives_high
+     - -
+     - 1.202
+     - 1.899
 
 Crossings: reference start-up
 -----------------------------
@@ -409,10 +532,10 @@ Supply ramp of 1 us at trim code 8, untrimmed (transient, schematic).
      - 0.5487
      - 82.93
 
-Crossings: bank
----------------
+Bank range and step
+-------------------
 
-Differential capacitance of the bank at 2.44 GHz and the small-signal resonance of the loaded tank (AC, schematic).
+Differential capacitance of the bank at 2.44 GHz and the small-signal resonance of the loaded tank (AC, extracted pair and bank). The top margin is code 0 less 2440 MHz, one step and 10 MHz, and the bottom margin is the same below code 31.
 
 .. list-table::
    :header-rows: 1
@@ -421,26 +544,65 @@ Differential capacitance of the bank at 2.44 GHz and the small-signal resonance 
      - where
      - smallest step (fF)
      - code 0 (MHz)
+     - code 16 (MHz)
      - code 31 (MHz)
      - step at 2.44 GHz (MHz)
+     - top margin (MHz)
+     - bottom margin (MHz)
+   * - tt
+     - -
+     - 23.42
+     - 2644
+     - 2421
+     - 2268
+     - 10.59
+     - 183.7
+     - 151.2
+   * - ss_cold
+     - -
+     - 27.7
+     - 2512
+     - 2292
+     - 2140
+     - 13.49
+     - 48.14
+     - 276.5
+   * - ff_hot
+     - -
+     - 19.58
+     - 2794
+     - 2567
+     - 2412
+     - 10.91
+     - 332.7
+     - 6.915
    * - ff_hot_low_supply
      - -
-     - 21.67
-     - 2765
-     - 2413
-     - 9.437
+     - 19.58
+     - 2794
+     - 2567
+     - 2412
+     - 10.91
+     - 332.7
+     - 6.915
    * - ss_cold_passives_low
      - -
-     - 21.4
-     - 2756
+     - 19.44
+     - 2786
+     - 2564
      - 2411
-     - 9.934
+     - 10.78
+     - 324.8
+     - 8.528
    * - ff_hot_passives_high
      - -
-     - 29.86
-     - 2472
-     - 2131
-     - 12.78
+     - 27.85
+     - 2518
+     - 2294
+     - 2141
+     - 13.73
+     - 53.98
+     - 275.6
 
 Crossings: buffer
 -----------------
@@ -481,13 +643,92 @@ As the open-loop gain sweep above, at the code with the least gain.
      - gain at second peak
    * - ff_hot_low_supply
      - code 31.0
-     - 2.138
-     - -0.4582
+     - 2.109
+     - -0.4619
    * - ss_cold_passives_low
      - code 31.0
-     - 2.561
-     - -0.537
+     - 2.546
+     - -0.5437
    * - ff_hot_passives_high
      - code 31.0
-     - 1.635
-     - -0.3548
+     - 1.601
+     - -0.3553
+
+Crossings: whole circuit from power-up
+--------------------------------------
+
+The function bench at the crossings (transient, extracted pair and bank).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - frequency (MHz)
+     - swing (mVpp)
+     - swing time (ns)
+     - stress (V)
+     - vtank step (mV)
+   * - ff_hot_low_supply
+     - code 0.0
+     - 2804
+     - 2610
+     - 9.88
+     - 1.874
+     - 3.074
+   * - ff_hot_low_supply
+     - code 16.0
+     - 2580
+     - 2488
+     - 13.63
+     - 1.61
+     - 2.091
+   * - ff_hot_low_supply
+     - code 31.0
+     - 2419
+     - 2406
+     - 18.86
+     - 1.478
+     - 1.332
+   * - ss_cold_passives_low
+     - code 0.0
+     - 2808
+     - 2635
+     - 11.72
+     - 1.891
+     - 5.857
+   * - ss_cold_passives_low
+     - code 16.0
+     - 2586
+     - 2080
+     - 15.21
+     - 1.641
+     - 4.345
+   * - ss_cold_passives_low
+     - code 31.0
+     - 2427
+     - 1186
+     - 19.72
+     - 1.512
+     - 2.937
+   * - ff_hot_passives_high
+     - code 0.0
+     - 2530
+     - 2579
+     - 20.88
+     - 1.784
+     - 1.837
+   * - ff_hot_passives_high
+     - code 16.0
+     - 2301
+     - 2424
+     - 20.11
+     - 1.502
+     - 0.946
+   * - ff_hot_passives_high
+     - code 31.0
+     - 2142
+     - 2310
+     - 35.84
+     - 1.391
+     - 0.739
