@@ -279,7 +279,11 @@ These are the faults found there and what now covers them.
        fundamental, at 87 to 161 degrees from three times its phase, so the top
        is only partly flattened; primary capacitance sweep in doc/sweeps.rst:
        second peak at 2.71, 2.99 and 3.41 times the carrier, pushing 0.006,
-       0.012 and 0.015 MHz
+       0.012 and 0.015 MHz. With 68 dB of regulator rejection, vtank moves
+       only 0.085 mV between the supply ends, so the peak's position moves
+       pushing by less than 0.01 MHz and the shaping buys no measurable DC
+       margin on this rail; its use is against the residue at 1 MHz, which
+       the model will show
    * - R6
      - Code 31 landed at 2422 MHz at ff_hot, short of the plan's margin,
        and the drawn core moves every corner down.
