@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical check deps build layout signoff test sweeps clean
+.PHONY: typical check deps build layout signoff test sweeps plots clean
 
 typical: deps
 	signoff sim signoff/guitank.toml function --corner tt --at code=16
@@ -11,8 +11,12 @@ check: deps build layout test signoff
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build:
+build: build/model/guitank.osdi
 	$(PYTHON) -m compileall -q guitank tb tests
+
+build/model/guitank.osdi: model/guitank.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 layout:
 	$(MAKE) -C layout
@@ -27,6 +31,9 @@ test:
 
 sweeps: deps
 	$(PYTHON) tb/sweeps.py
+
+plots: deps layout
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -67,8 +67,13 @@ run that covers each finding, with its figure from the last full
      - The counter saturates at 2047. An acknowledge timeout of 16 tester
        cycles, a count of 0 or a saturated count ends the search with error
        set, and reset clears error.
-     - not built yet: the search logic and its bench are listed in
-       signoff/pending
+     - logic bench (logic_bench, logic_reset): cases presc_held_low,
+       presc_held_high, presc_third_harmonic (2934 counts, error set),
+       reset_mid_gate and error_cleared_by_reset, with a search at each
+       corner's table and both ends of the code range; the reset test counts
+       unknown outputs at every clock edge. The planted fault
+       search_counter_wrap (a counter that wraps) is caught by
+       presc_third_harmonic
    * - 5
      - The drain fundamental is I_tail R / pi a side, and a plain beta
        multiplier drifts from 0.67 to 1.29 of its current over temperature.

@@ -194,8 +194,13 @@ Enable step at the low-passive crossing
    At ss and -40 C with low resistors and capacitors, vtank moves 5.86 mV at
    the enable of code 0, against the plan's 5 mV (the three corners read at
    most 4.09 mV). The nulling resistor runs low there, and gm1 times rz sets
-   the output impedance that the buffer's start-up current sees. Not mended
-   yet, and held as an open row of signoff/crossings.toml.
+   the output impedance that the buffer's start-up current sees. It is held
+   as an open row of signoff/crossings.toml.
+
+   Second attempt: a 30% longer nulling resistor (l = 13 um) lowers the
+   output impedance, but the regulator loop then keeps only 9.6 dB of gain
+   margin at tt and 8.3 dB at ss_cold, against the 10 dB row, because the
+   crossover moves up with gm1 times rz. The resistor stays at l = 10 um.
 
 Short lengths in the OTA
    With 0.35 um loads and second stage, the DC loop gain fell to 50 dB at

@@ -289,3 +289,20 @@ def ringing(deviation):
         raise MeasurementError("the response never moves")
     opposite = -np.sign(first) * deviation[peak:]
     return float(max(opposite.max(), 0.0) / abs(first))
+
+
+def delay(time, reference, signal, start, stop):
+    """Mean time from each rising zero crossing of reference to the next one of signal.
+
+    Each delay lies in [0, period), so a signal that lags by more than a
+    period reads modulo the period.
+    """
+    before = rising_crossings(time, reference, start, stop)
+    after = rising_crossings(time, signal, start, stop)
+    if before.size < 2 or after.size < 2:
+        raise MeasurementError("too few crossings for a delay")
+    following = np.searchsorted(after, before, side="left")
+    inside = following < after.size
+    if inside.sum() < 2:
+        raise MeasurementError("the signal has no crossing after the reference's")
+    return float(np.mean(after[following[inside]] - before[inside]))

@@ -39,7 +39,10 @@ FILTER_MATCH_MV = 1.0
 STRESS_NODES = sorted({node for nodes in simulate.CORE_DEVICES.values() for node in nodes if node != "0"})
 TAIL = "@m.xguitank.xcore.xtail.msky130_fd_pr__nfet_01v8[id]"
 PASS = "@m.xguitank.xregulator.xpass.msky130_fd_pr__pfet_01v8"
-PROBES = {"headroom": (f"{PASS}[vds] {PASS}[vdsat]", f"abs({PASS}[vds]) - abs({PASS}[vdsat])")}
+PROBES = {
+    "headroom": (f"{PASS}[vds] {PASS}[vdsat]", f"abs({PASS}[vds]) - abs({PASS}[vdsat])"),
+    "supply": ("v(vdd)", "v(vdd)"),
+}
 
 OPERATING_CHECKS = {
     "op_itest_ua": "i(vtester) * 1e6",
@@ -76,7 +79,7 @@ def kick_source(times):
 
 
 def transient(env, directory, name, vsupply, code, trim_code, sources, stop, step=STEP,
-              held=1, probes=(), checks=None):
+              held=1, probes=(), checks=None, ripple=0.0, tone=1e6):
     """One whole-circuit transient; returns the waveforms and, with checks, the operating point values.
 
     held = 1 starts every source at its final level from a solved operating
@@ -103,7 +106,8 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
         f"wrdata {data} out isupply ireference v(xguitank.vtank) v(xguitank.xcore.ready) tailcurrent {nodes} "
         f"{' '.join(probes)}",
     ]
-    values = {"held": held, "vsupply": vsupply, "code": code, "trim": trim_code, "tramp": RAMP}
+    values = {"held": held, "vsupply": vsupply, "code": code, "trim": trim_code, "tramp": RAMP,
+              "ripple": ripple, "tone": tone}
     deck = simulate.whole_circuit(env["header"], env["netlist"],
                                   {key: f"{value:.6g}" for key, value in values.items()}, control,
                                   extra=sources)
@@ -115,7 +119,7 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
 
 
 def settled(env, directory, name, vsupply, code, trim_code, stop=SETTLED_STOP, step=STEP,
-            probes=(), sources=()):
+            probes=(), sources=(), ripple=0.0):
     """Enable from a solved operating point with en low, after checking that state.
 
     The operating point must show the bias running and the filtered tail gate
@@ -123,7 +127,7 @@ def settled(env, directory, name, vsupply, code, trim_code, stop=SETTLED_STOP, s
     """
     sources = [enable_source(vsupply, [ENABLE]), kick_source([ENABLE + KICK_DELAY]), *sources]
     waves, values = transient(env, directory, name, vsupply, code, trim_code, sources, stop, step,
-                              probes=probes, checks=OPERATING_CHECKS)
+                              probes=probes, checks=OPERATING_CHECKS, ripple=ripple)
     if values["op_itest_ua"] < BIAS_STARTED_UA:
         raise measure.MeasurementError(
             f"{name}: the bias sits in its zero-current state (itest {values['op_itest_ua']:.2f} uA)")

@@ -1,9 +1,10 @@
 * whole-circuit fixture
-* parameters: held vsupply tramp code trim
+* parameters: held vsupply tramp code trim ripple tone
 * held = 1 starts every source at its final level, for a run from a solved operating point
 
 * dirty rail through the package and board impedance
-vsupply rail 0 pwl(0 {held*vsupply} {tramp} {vsupply})
+vsupply rail_source 0 pwl(0 {held*vsupply} {tramp} {vsupply})
+vripple rail rail_source sin(0 {ripple} {tone})
 lsupply rail vdd_bond 1n
 rsupply vdd_bond vdd 0.3
 

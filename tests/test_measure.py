@@ -265,3 +265,24 @@ def test_ringing_of_a_monotonic_recovery_is_zero():
 def test_ringing_rejects_bad_responses(bad):
     with pytest.raises(measure.MeasurementError):
         measure.ringing(bad)
+
+
+@pytest.mark.parametrize("lag", [20e-12, 310e-12])
+def test_delay_of_a_shifted_sine(lag):
+    time = np.linspace(0, 20e-9, 40001)
+    reference = np.sin(2 * np.pi * 1e9 * time)
+    signal = np.sin(2 * np.pi * 1e9 * (time - lag))
+    assert measure.delay(time, reference, signal, 1e-9, 19e-9) == pytest.approx(lag, abs=1e-13)
+
+
+def test_delay_is_not_symmetric():
+    time = np.linspace(0, 20e-9, 40001)
+    reference = np.sin(2 * np.pi * 1e9 * time)
+    signal = np.sin(2 * np.pi * 1e9 * (time - 100e-12))
+    assert measure.delay(time, signal, reference, 1e-9, 19e-9) == pytest.approx(900e-12, abs=1e-13)
+
+
+def test_delay_needs_crossings():
+    time = np.linspace(0, 20e-9, 401)
+    with pytest.raises(measure.MeasurementError):
+        measure.delay(time, np.ones_like(time), np.sin(2 * np.pi * 1e9 * time), 1e-9, 19e-9)
