@@ -61,7 +61,7 @@ TAIL = "@m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]"
 BIAS_ANALYSIS = f"""save all {TAIL}
 op
 print {TAIL}
-alter vbias acmag = 1
+alter {{source}} acmag = 1
 ac lin 1 {LOW_HZ:g} {LOW_HZ:g}
 let low = mag(v(xcore.filtered))
 echo "filtered_low = $&low"
@@ -107,22 +107,41 @@ def fit_bank(capacitance):
     return float(solution[0]), [float(value) for value in solution[1:]], residual
 
 
-def tail_from_bias(env, directory, trim):
-    """Tail current against the bias supply at DC, and the corner of its path through the tail filter."""
+def tail_share(ratio, corner, frequency=TONE_HZ):
+    """Share of the bias that passes the tail filter, from the response at frequency against DC.
+
+    The path is S0 (1 + share s / wp) / (1 + s / wp), with wp the filter's own
+    corner, and its magnitude at frequency is ratio times S0.
+    """
+    x = frequency / corner
+    squared = ratio**2 * (1 + x**2) - 1
+    if squared < -1e-9:
+        raise CharacterisationError(f"the bias passes {ratio:.4g} at {frequency:g} Hz, below the filter alone")
+    return math.sqrt(max(squared, 0.0)) / x
+
+
+def tail_from_bias(env, directory, trim, itail):
+    """Tail current against the bias supply at DC, the tail filter's corner, and the share that passes it."""
     currents = []
     for sign in (-1, 1):
         supply = env["vdd"] + sign * BIAS_STEP
         name = f"model_bias_{'high' if sign > 0 else 'low'}"
         settings = {"vdd": env["vdd"], "bias": supply, "vref": env["vref"]}
-        output = simulate.run(directory, name, paths.deck(env, name, 0, trim, settings, BIAS_ANALYSIS))
+        analysis = BIAS_ANALYSIS.format(source="vbias")
+        output = simulate.run(directory, name, paths.deck(env, name, 0, trim, settings, analysis))
         currents.append(read(output, TAIL))
         if sign > 0:
             ratio = read(output, "filtered_tone") / read(output, "filtered_low")
-    slope = (currents[1] - currents[0]) / (2 * BIAS_STEP)
-    if not 0 < ratio < 1:
-        raise CharacterisationError(f"the tail filter passes {ratio:.4g} of the bias at 1 MHz")
-    corner = TONE_HZ / math.sqrt(1 / ratio**2 - 1)
-    return slope, corner
+
+    # the filter alone, driven from a bench itail
+    settings = {"vdd": env["vdd"], "bias": env["vdd"], "vref": env["vref"], "itail": itail}
+    analysis = BIAS_ANALYSIS.format(source="iitail")
+    output = simulate.run(directory, "model_filter", paths.deck(env, "model_filter", 0, trim, settings, analysis))
+    filtered = read(output, "filtered_tone") / read(output, "filtered_low")
+    if not 0 < filtered < 1:
+        raise CharacterisationError(f"the tail filter passes {filtered:.4g} of itail at {TONE_HZ:g} Hz")
+    corner = TONE_HZ / math.sqrt(1 / filtered**2 - 1)
+    return (currents[1] - currents[0]) / (2 * BIAS_STEP), corner, tail_share(ratio, corner)
 
 
 def rejection_zero(dc, tone, frequency=TONE_HZ):

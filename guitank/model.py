@@ -19,7 +19,7 @@ NAMES = (
     "l_primary", "l_secondary", "coupling", "c_primary", "c_core", "c_fixed",
     "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_bit4",
     "vdd_nominal", "rejection_dc", "rejection_zero_hz", "vtank_hz_per_v", "buffer_hz_per_v",
-    "tail_hz_per_a", "tail_a_per_v", "tail_corner_hz", "delay_s_per_v",
+    "tail_hz_per_a", "tail_a_per_v", "tail_corner_hz", "tail_share", "delay_s_per_v",
 )
 # c_core may come out negative, because the fit carries what the lossless tank equation misses
 POSITIVE = {
@@ -72,6 +72,8 @@ def check(parameters):
         values[name] = float(value)
     if not values["coupling"] < 1:
         raise ModelError(f"coupling must be below 1, got {values['coupling']!r}")
+    if values["tail_share"] < 0:
+        raise ModelError(f"tail_share must not be negative, got {values['tail_share']!r}")
     if not values["c_core"] + values["c_fixed"] > 0:
         raise ModelError("the secondary capacitance at code 0 must be positive")
     return values

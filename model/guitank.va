@@ -29,6 +29,7 @@ module guitank(vdd, code0, code1, code2, code3, code4, frequency, presc, carrier
     parameter real tail_hz_per_a = -6.45e9;
     parameter real tail_a_per_v = 3e-5;
     parameter real tail_corner_hz = 8e4 from (0:inf);
+    parameter real tail_share = 0.4 from [0:inf);
     parameter real delay_s_per_v = 2e-11;
 
     real width, sharpness;
@@ -64,9 +65,10 @@ module guitank(vdd, code0, code1, code2, code3, code4, frequency, presc, carrier
         I(regulated) <+ -ddt(dv) / (`M_TWO_PI * rejection_zero_hz);
         dvtank = rejection_dc * V(regulated);
 
-        // tail current filter, one pole
+        // tail current filter, one pole, with the share of the bias that couples past it
         I(filtered) <+ V(filtered) - dv;
         I(filtered) <+ ddt(V(filtered)) / (`M_TWO_PI * tail_corner_hz);
+        I(filtered) <+ -tail_share * ddt(dv) / (`M_TWO_PI * tail_corner_hz);
         ditail = tail_a_per_v * V(filtered);
 
         f = f_tank + (vtank_hz_per_v + buffer_hz_per_v) * dvtank + tail_hz_per_a * ditail;

@@ -86,7 +86,10 @@ def main():
     fixed, bits, residual = characterise.fit_bank(bank)
     print(f"bank: {fixed * 1e15:.2f} fF at code 0, bits " + ", ".join(f"{c * 1e15:.2f}" for c in bits)
           + f" fF, largest misfit {residual * 1e15:.3f} fF", file=sys.stderr)
-    tail_a_per_v, tail_corner_hz = characterise.tail_from_bias(env, directory, trim)
+    itail = paths.reference_current(env, directory, trim, vsupply)
+    tail_a_per_v, tail_corner_hz, share = characterise.tail_from_bias(env, directory, trim, itail)
+    print(f"tail: {tail_a_per_v * 1e6:.3f} uA/V of bias supply, filter corner {tail_corner_hz / 1e3:.1f} kHz, "
+          f"{share:.3f} of the bias passes it", file=sys.stderr)
 
     # transistor runs: the two fitted codes, the check code and the rippled supply, then the paths about the check
     offset = OFFSET if vsupply < 1.8 + 1e-9 else -OFFSET
@@ -101,7 +104,6 @@ def main():
         level = base["vtank"]
         common = {"vdd": vsupply, "bias": vsupply, "vref": env["vref"], "vtank": level,
                   **{block: level for block in paths.BLOCKS}}
-        itail = paths.reference_current(env, directory, trim, vsupply)
         cases = {
             "nominal": common,
             "vtank": {**common, **{block: level + characterise.VTANK_STEP
@@ -152,7 +154,7 @@ def main():
         "vdd_nominal": vsupply,
         "rejection_dc": rejection_dc,
         "rejection_zero_hz": characterise.rejection_zero(rejection_dc, rejection_tone, TONE),
-        "tail_a_per_v": tail_a_per_v, "tail_corner_hz": tail_corner_hz,
+        "tail_a_per_v": tail_a_per_v, "tail_corner_hz": tail_corner_hz, "tail_share": share,
         **sensitivities,
     }
     model.save(parameters, directory / "model.json")

@@ -65,3 +65,18 @@ def test_read_fails_on_missing_or_garbled_values():
         characterise.read("bank_code3 = nan\n", "bank_code3")
     with pytest.raises(characterise.CharacterisationError):
         characterise.read("bank_code3 = 1.5x\n", "bank_code3")
+
+
+def test_tail_share_of_a_plain_filter_is_zero():
+    corner = 80e3
+    ratio = 1 / math.sqrt(1 + (1e6 / corner)**2)
+    assert characterise.tail_share(ratio, corner) == pytest.approx(0, abs=1e-6)
+
+
+def test_tail_share_reproduces_the_magnitude():
+    corner, share = 80e3, 0.4
+    pole = 1j * 1e6 / corner
+    ratio = abs((1 + share * pole) / (1 + pole))
+    assert characterise.tail_share(ratio, corner) == pytest.approx(share, rel=1e-9)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.tail_share(0.5 / math.sqrt(1 + (1e6 / corner)**2), corner)

@@ -27,7 +27,8 @@ def phase_modulation(parameters, ripple, tone, carrier):
     """Peak phase deviation (rad) of the three supply paths for a sine on vdd."""
     omega = 2 * math.pi * tone
     vtank = parameters["rejection_dc"] * ripple * (1 + 1j * tone / parameters["rejection_zero_hz"])
-    itail = parameters["tail_a_per_v"] * ripple / (1 + 1j * tone / parameters["tail_corner_hz"])
+    pole = 1j * tone / parameters["tail_corner_hz"]
+    itail = parameters["tail_a_per_v"] * ripple * (1 + parameters["tail_share"] * pole) / (1 + pole)
     deviation = (parameters["vtank_hz_per_v"] + parameters["buffer_hz_per_v"]) * vtank \
         + parameters["tail_hz_per_a"] * itail
     cycles = deviation / (1j * omega) + carrier * parameters["delay_s_per_v"] * vtank
