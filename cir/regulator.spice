@@ -2,8 +2,8 @@
 
 .subckt regulator vdd vss vref ireg vtank
 
-* the loop crosses over on the 1.23 nF rail, so crossover and margin do not depend on the load conductance
-* gm1 times rz sets about 5 to 9 ohm of output impedance up to crossover, which holds the buffer's start-up step to about 3 mV
+* the loop crosses over on the 1.54 nF rail, so crossover and margin do not depend on the load conductance
+* gm1 times rz sets the output impedance up to crossover, which holds the buffer's start-up step within 5 mV
 
 * bias from ireg
 xbias ireg ireg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long l for mirror accuracy
@@ -37,8 +37,8 @@ xloadf first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 
 * second stage and miller compensation
 * keep xdrive at the loads' current density, because a mismatch unbalances the pair and costs about 15 dB of rejection at ss_cold
 xdrive gate first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 2.5x a load at 2.5x its current, short l keeps the first node light
-xzero first comp vss sky130_fd_pr__res_high_po_0p35 l=10 $ about 10.9 kohm, gm1 times rz near 7 sets the output impedance
-xmiller comp gate sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ about 6 pF, zero near 2.4 MHz, vtank settles within 1 mV in about 50 ns
+xzero first comp vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ about 13.6 kohm, gm1 times rz sets the output impedance, and the rail grows with it to hold the crossover
+xmiller comp gate sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ about 6 pF, zero near 2 MHz, vtank settles within 1 mV in about 50 ns
 
 * pass device
 xpass vtank gate vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ 160 mV of headroom at 6 mA, 1.62 V and 85 C, gate light enough for the second pole
@@ -141,6 +141,30 @@ xrail92 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
 xrail93 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
 xrail94 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
 xrail95 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail96 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail97 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail98 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail99 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail100 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail101 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail102 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail103 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail104 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail105 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail106 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail107 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail108 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail109 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail110 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail111 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail112 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail113 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail114 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail115 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail116 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail117 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail118 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+xrail119 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
 xbleed vtank vss vss sky130_fd_pr__res_high_po_1p41 l=50 $ about 11.8 kohm, 100 uA with no other load
 
 * pass gate held at vdd until ireg flows

@@ -40,7 +40,7 @@ run that covers each finding, with its figure from the last full
        at en = 0 is near zero.
      - high
      - A 100 uA bleeder on vtank. The two-stage Miller OTA, the pass device,
-       the 1.23 nF rail and the load are compensated as one loop, which
+       the 1.54 nF rail and the load are compensated as one loop, which
        crosses over on the rail's slope, with a nulling resistor in series
        with the Miller capacitor across the inverting second stage.
      - regulator_loop at en = 0 and 1, every corner, with the core, pair, bank,
@@ -187,7 +187,7 @@ revised plan was reviewed again, and five faults came back.
      - medium
      - Found in the circuit as well: with a 12.8 pF rail, vtank rang by
        90 mV at 13 MHz for 400 ns after the enable at code 0. The regulator
-       now crosses over on the slope of a 1.23 nF rail capacitor, with the
+       now crosses over on the slope of a 1.54 nF rail capacitor, with the
        vtank pole far below crossover at every load, so crossover and margin
        do not depend on the load conductance. This replaces the plan's rule
        that no pole below crossover may depend on the load.

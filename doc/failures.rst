@@ -186,21 +186,28 @@ Regulator ringing with the core running
    current sources, so the vtank pole fell below the 16 MHz crossover, and
    the buffer's 0.4 mA of extra current when the oscillation starts is a
    load step that the plan had not counted. The loop now crosses over on
-   the slope of a 1.23 nF rail with a nulling-resistor zero, so its margin
-   does not depend on the load, and its 5 to 9 ohm output impedance holds
-   the step to a few millivolts.
+   the slope of a 1.23 nF rail (1.54 nF since the enable-step repair below)
+   with a nulling-resistor zero, so its margin does not depend on the load,
+   and its output impedance of a few ohms holds the step to a few
+   millivolts.
 
 Enable step at the low-passive crossing
-   At ss and -40 C with low resistors and capacitors, vtank moves 5.86 mV at
+   At ss and -40 C with low resistors and capacitors, vtank moved 5.86 mV at
    the enable of code 0, against the plan's 5 mV (the three corners read at
-   most 4.09 mV). The nulling resistor runs low there, and gm1 times rz sets
-   the output impedance that the buffer's start-up current sees. It is held
-   as an open row of signoff/crossings.toml.
+   most 4.09 mV). After the reference trim the OTA's current is fixed, so the
+   nulling resistor alone tracks the resistor corner, and gm1 times rz sets
+   the output impedance that the buffer's start-up current sees.
 
-   Second attempt: a 30% longer nulling resistor (l = 13 um) lowers the
-   output impedance, but the regulator loop then keeps only 9.6 dB of gain
-   margin at tt and 8.3 dB at ss_cold, against the 10 dB row, because the
-   crossover moves up with gm1 times rz. The resistor stays at l = 10 um.
+   A 30% longer nulling resistor (l = 13 um) lowered the output impedance,
+   but the loop then kept only 9.6 dB of gain margin at tt and 8.3 dB at
+   ss_cold, against the 10 dB row, because the crossover moves up with gm1
+   times rz.
+
+   The repair raises rz by 25% (l = 12.5 um, about 13.6 kohm) and the rail
+   by the same 25% (120 units, 1.54 nF), so the output impedance falls while
+   the crossover stays where it was. The step at the crossing is 4.66 mV and
+   the worst gain margin 10.8 dB (ss_cold), with the start-up settling in
+   1.84 us against 2 us. The rail grows from 0.62 to 0.77 mm2.
 
 Short lengths in the OTA
    With 0.35 um loads and second stage, the DC loop gain fell to 50 dB at

@@ -108,7 +108,7 @@ signoff/pending with the other open items.
 | Cell | File | Contents |
 |---|---|---|
 | bias | cir/bias.spice | beta multiplier with res_high_po, start-up, CTAT branch, trim mirror of 16 + code units, cascoded outputs |
-| regulator | cir/regulator.spice | two-stage Miller OTA with an NMOS pair and a nulling resistor, 800 um PMOS pass device, 1.23 nF MIM rail on whose slope the loop crosses over, 100 uA bleeder, linear soft start, pass gate held at vdd until the bias runs |
+| regulator | cir/regulator.spice | two-stage Miller OTA with an NMOS pair and a nulling resistor, 800 um PMOS pass device, 1.54 nF MIM rail on whose slope the loop crosses over, 100 uA bleeder, linear soft start, pass gate held at vdd until the bias runs |
 | core | cir/core.spice | 1:31 tail mirror with a 80 kHz gate filter precharged until ready, ready logic (bias started, vtank window, 200 ns delay), steer = en and ready on vtank, gate bias divided from vtank, primary capacitors |
 | pair | cir/pair.spice | NMOS cross-coupled pair with its gates on the secondary, dummy copy of the pair on vtank, steering switches and their inverter (drawn) |
 | bank | cir/bank.spice | fixed secondary capacitance and a 5-bit binary MIM bank, one instance a unit, NMOS switches with drivers on vtank and off-state bias from vref (drawn) |
@@ -118,7 +118,7 @@ cir/transformer.spice is the lumped centre-tapped transformer (2.0 nH and
 1.6 nH differential, k = 0.75, Q 15 a winding at 2.44 GHz), which stays
 outside the drawn core. cir/wires.spice holds the estimated loads of the
 routes between cells, and cir/guitank.spice is the top level. The
-regulator's rail capacitor is 96 MIM units of 80 um, about 0.62 mm2, by far
+regulator's rail capacitor is 120 MIM units of 80 um, about 0.77 mm2, by far
 the largest part of the macro.
 
 ## Layout
