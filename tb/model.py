@@ -51,7 +51,30 @@ def oscillating(env, directory, name, code, trim, vsupply=None, ripple=0.0, stop
     if ripple:
         result["vtank_tone"] = measure.harmonic(time, waves["vtank"], start, TONE, 1, 1)
         result["supply_tone"] = measure.harmonic(time, waves["supply"], start, TONE, 1, 1)
+    result["start"] = steady["start"]
+    result["waves"] = {key: waves[key] for key in ("time", "vtank", "supply")}
     return result
+
+
+def offset_rejection(base, rippled):
+    """vtank against the supply at DC, over the window that both runs share.
+
+    vtank still creeps by tens of microvolts after the window opens, so both
+    runs are read over the same time from the enable, with the tone taken
+    out of the rippled run.
+    """
+    start = max(base["start"], rippled["start"])
+    levels = []
+    for result in (base, rippled):
+        waves = result["waves"]
+        time = waves["time"]
+        for key in ("vtank", "supply"):
+            signal = waves[key]
+            if f"{key}_tone" in result:
+                signal = signal - np.real(result[f"{key}_tone"] * np.exp(2j * math.pi * TONE * time))
+            levels.append(measure.mean(time, signal, start, whole.SETTLED_STOP))
+    vtank, supply, vtank_rippled, supply_rippled = levels
+    return (vtank_rippled - vtank) / (supply_rippled - supply)
 
 
 def path_run(env, directory, name, trim, settings):
@@ -125,7 +148,7 @@ def main():
         report(f"code {code}", result)
 
     # rejection with the core oscillating
-    rejection_dc = (rippled["vtank"] - base["vtank"]) / (rippled["supply"] - base["supply"])
+    rejection_dc = offset_rejection(base, rippled)
     rejection_tone = abs(rippled["vtank_tone"]) / abs(rippled["supply_tone"])
     print(f"rejection with the core oscillating: {-20 * math.log10(abs(rejection_dc)):.1f} dB at DC, "
           f"{-20 * math.log10(rejection_tone):.1f} dB at 1 MHz, from {offset:+.2f} V and 10 mV at 1 MHz on the "

@@ -20,7 +20,7 @@ module oscillator (
         `include "search_tables.svh"
     end
 
-    integer seed = 20240613;
+    integer seed = 1;
     real half_ns;
 
     function automatic real frequency_mhz(input logic [1:0] which, input logic [4:0] index);

@@ -153,10 +153,14 @@ Python packages of requirements.txt, simulates the whole circuit at typical
 packages, compiles the Python, builds the layout, runs the tests (pytest) and
 runs `signoff run` on every configuration in signoff/. `.ci/run` installs
 what these need and calls `make check`. `make sweeps` runs the longer sweeps
-that stay outside CI and writes doc/sweeps.rst.
+that stay outside CI and writes doc/sweeps.rst, and `make plots` draws the
+datasheet's curves from the last `make check` and `make sweeps`. The
+datasheet, doc/datasheet.rst, is the reference for integrators.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of
-this machine), ngspice, Magic, Netgen, KLayout, Python 3 and make. Only a
+this machine), ngspice (with XSPICE and its Icarus bridge for d_cosim),
+OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in
+$FLOW_HOME, Magic, Netgen, KLayout, Python 3 and make. Only a
 last line of SIGNOFF PASS from `signoff run` is signed off. A last line of
 SIGNOFF OPEN means that every failing item is listed in signoff/pending,
 which CI prints.
@@ -196,6 +200,34 @@ while the core was sized and not part of CI, a 10 ps step read the frequency
 0.18% below a 2 ps step and a 5 ps step 0.04% below. Both supply ends of the
 pushing bench use the same step, so this offset cancels in its difference.
 
+The model bench (tb/model.py) characterises the Verilog-A model at the corner
+it runs at and prints the three rows that the specification gives the model.
+It runs seven whole-circuit transients a corner (codes 0, 16 and 31, a
+rippled supply, and three with every block on its own bench supply) and a
+short run of the buffer alone, besides small-signal and operating-point runs
+of the bank, the bias and the tail filter. It then compares the model with
+the transistor run at code 16, runs rtl/search.sv around the model by d_cosim
+under Icarus for the trimmed code, and puts 10 mV at 1 MHz on the model's
+supply for the sidebands. doc/datasheet.rst gives the model's equations.
+
+The logic bench (tb/logic.py) runs a self-checking SystemVerilog testbench in
+Icarus around a behavioural oscillator and prescaler whose frequency tables,
+tests/cases/search_tables.svh, are written by tb/search_tables.py from the
+model bench's printed tables. Its cases are a search at each corner's table,
+both ends of the code range, the prescaler held low and held high, the
+prescaler at three times the rate, a reset in the middle of a gate, reset
+after an error and a second start; every output is checked for X or Z at
+every clock edge after reset. flow/run.py takes the search logic through the
+stock OpenROAD flow on sky130hd with slow and fast Liberty and a 5% derate.
+
+Five planted faults are [[fault]] entries, each a patch in tests/faults/ that
+signoff applies to a copy: a missing via in each drawn cell (caught by LVS in
+signoff/pair.toml and signoff/bank.toml), the regulator's Miller capacitor
+returned to vtank (caught by regulator_phase_margin), one unit of bank bit 3
+drawn on the bus of bit 2 (caught by monotonic, and it moves the model's bank
+capacitances), and a search counter that wraps instead of saturating (caught
+by logic_bench).
+
 The last `.ci/run` in a clean clone on the 8 cores of this machine took
 42 minutes of wall time while `make sweeps` ran beside it, nearly all of it
 in `signoff run` of signoff/guitank.toml. The function bench's runs cost 7 to
@@ -208,8 +240,10 @@ step.
 |---|---|
 | cir | one cell a file, the transformer model, the top level, estimated wire loads |
 | layout | Magic Tcl of the pair and the bank, and the plot script |
-| tb | ngspice decks, the whole-circuit fixture and the command benches |
-| guitank | Python: tank equations, trim procedure, measurements, search |
+| tb | ngspice decks, the whole-circuit fixture, the command benches and the logic testbench |
+| guitank | Python: tank equations, trim procedure, measurements, search, model characterisation and runs |
+| model | Verilog-A model, compiled by OpenVAF |
+| rtl, flow | bank search logic, and the script that takes it through the OpenROAD flow |
 | signoff | the sign-off configuration, the copied limits and the pending list |
-| doc | design review table, design failures, sweeps, layout plots |
+| doc | datasheet, design review table, design failures, sweeps, plots and the script that draws them |
 | tests | pytest, with test inputs in tests/cases and planted faults in tests/faults |
