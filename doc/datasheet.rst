@@ -77,10 +77,11 @@ Characteristics
 ---------------
 
 Every figure below comes from the full ``signoff run`` of
-signoff/guitank.toml that ``.ci/run`` made in a clean clone on 2026-12-22
-(@CI_RUN@), and is the worst over the three corners and over the row's codes
-or mismatch samples. The source column says what was simulated: "extracted"
-is the whole circuit with the pair and the bank extracted from their layouts
+signoff/guitank.toml that ``.ci/run`` made in a clean clone of commit 6d540d3
+on 2026-12-22, and is the worst over the three corners and over the row's
+codes or mismatch samples. The last row is from signoff/crossings.toml in the
+same run. The source column says what was simulated: "extracted" is the whole
+circuit with the pair and the bank extracted from their layouts
 (capacitance only) and the other four cells as schematics with junction
 areas and estimated route loads, "schematic" is a block on its own from its
 schematic, and "model" is the Verilog-A model, characterised at the same
@@ -97,7 +98,210 @@ after the reference trim.
      - Where
      - Source
      - Trim
-@TABLE@
+   * - Pushing, settled runs at 1.62 and 1.98 V, fixed code
+     - at most 2 MHz
+     - 0.075 MHz
+     - ff_hot, code 0
+     - extracted
+     - after
+   * - Pushing, 8 mismatch samples
+     - at most 2 MHz
+     - 0.014 MHz
+     - tt, code 16
+     - extracted
+     - after
+   * - Coverage, code nearest 2441.75 MHz
+     - 2400 to 2483.5 MHz
+     - 2437.2 to 2445.5 MHz
+     - tt to ff_hot
+     - extracted
+     - after
+   * - Swing at the divider input, codes 0 and 31
+     - at least 400 mVpp
+     - 536 mVpp
+     - ss_cold, code 31
+     - extracted
+     - after
+   * - Enable to 400 mVpp at the divider input
+     - at most 100 ns
+     - 32.6 ns
+     - ss_cold, code 31
+     - extracted
+     - after
+   * - Power of all blocks while oscillating
+     - at most 15 mW
+     - 7.17 mW
+     - tt, code 0
+     - extracted
+     - after
+   * - Reference current at 27 C
+     - 95 to 105 uA
+     - 99.21 to 100.67 uA
+     - tt, 1.62 V
+     - schematic
+     - after
+   * - Reference current at 27 C, 16 mismatch samples
+     - 95 to 105 uA
+     - 98.12 to 101.76 uA
+     - tt
+     - schematic
+     - after
+   * - Smallest bank step
+     - at least 0 fF
+     - 19.6 fF
+     - ff_hot
+     - extracted
+     - before
+   * - Smallest bank step, 30 mismatch samples
+     - at least 0 fF
+     - 23.4 fF
+     - tt
+     - extracted
+     - before
+   * - Largest voltage on a core device
+     - at most 1.98 V
+     - 1.880 V
+     - ff_hot, code 0
+     - extracted
+     - after
+   * - Searched code against 2.44 GHz
+     - at most 10 MHz
+     - 3.68 MHz
+     - ss_cold, code 6
+     - model
+     - after
+   * - Sidebands from 10 mV at 1 MHz on vdd
+     - at most -30 dBc
+     - -68.7 dBc
+     - ss_cold, code 16
+     - model
+     - after
+   * - Sidebands, stretch
+     - at most -40 dBc
+     - -68.7 dBc
+     - ss_cold, code 16
+     - model
+     - after
+   * - Model against the transistors, code 16
+     - at most 1%
+     - 0.198%
+     - ss_cold, code 16
+     - model and extracted
+     - after
+   * - Phase noise at 1 MHz, estimate (stretch)
+     - at most -110 dBc/Hz
+     - -123.3 dBc/Hz
+     - ff_hot
+     - schematic
+     - before
+   * - Code 16 at typical, from power-up
+     - 2400 to 2483.5 MHz
+     - 2437.2 MHz
+     - tt
+     - extracted
+     - after
+   * - Swing at code 16, from power-up
+     - at least 400 mVpp
+     - 1421 mVpp
+     - ss_cold
+     - extracted
+     - after
+   * - Regulator phase margin, core off and on
+     - at least 45 deg
+     - 56.6 deg
+     - ss_cold
+     - schematic
+     - before
+   * - Regulator gain margin, core off and on
+     - at least 10 dB
+     - 10.8 dB
+     - ss_cold
+     - schematic
+     - before
+   * - Reference start-up after 1.62 V, 1 us and 1 ms ramps
+     - at most 10 us
+     - 0.74 us
+     - ss_cold, 1 us
+     - schematic
+     - before
+   * - Search logic, self-checking bench
+     - 0 failures
+     - 0
+     - logic
+     - RTL
+     - none
+   * - Search logic, reset test
+     - 0 unknown outputs
+     - 0
+     - logic
+     - RTL
+     - none
+   * - Search logic, routed
+     - 0 violations
+     - 0
+     - flow
+     - layout
+     - none
+   * - Search logic, worst setup slack
+     - at least 0 ns
+     - 0.485 ns
+     - slow
+     - layout
+     - none
+   * - Search logic, worst hold slack
+     - at least 0 ns
+     - 0.209 ns
+     - fast
+     - layout
+     - none
+   * - Regulator rejection at DC (plan)
+     - at least 50 dB
+     - 68.2 dB
+     - ss_cold
+     - schematic
+     - before
+   * - Regulator rejection at 1 MHz (plan)
+     - at least 20 dB
+     - 44.0 dB
+     - ff_hot
+     - schematic
+     - before
+   * - vtank peak during a supply ramp (plan)
+     - at most 1.3 V
+     - 1.202 V
+     - ff_hot
+     - schematic
+     - before
+   * - vtank within 1 mV after the bias starts (plan)
+     - at most 2 us
+     - 1.84 us
+     - ss_cold
+     - schematic
+     - before
+   * - Ringing after a 100 uA step on vtank, core running (plan)
+     - at most 23%
+     - 0.23%
+     - ss_cold, code 31
+     - extracted
+     - after
+   * - Core device voltage, en high through the ramp
+     - at most 1.98 V
+     - 1.881 V
+     - ff_hot, code 0
+     - extracted
+     - after
+   * - vtank step at an enable or disable (plan)
+     - at most 5 mV
+     - 3.18 mV
+     - tt, code 0
+     - extracted
+     - after
+   * - vtank step at the crossings (plan)
+     - at most 5 mV
+     - 4.66 mV
+     - ss, -40 C, passives low, code 0
+     - extracted
+     - after
 
 The phase noise is an estimate from ``.noise`` at the operating point with
 Leeson's equation, because ngspice has no periodic noise analysis and its
@@ -152,7 +356,40 @@ on its own bench supply at code 16 (extracted), and the regulator's share is
 the whole circuit's power less the blocks, so it holds the pass device's
 drop from vdd to vtank.
 
-@POWER@
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, 1.8 V
+     - ss_cold, 1.62 V
+     - ff_hot, 1.98 V
+   * - bias with its outputs
+     - 0.48 mW
+     - 0.42 mW
+     - 0.55 mW
+   * - core, tail and ready logic
+     - 3.38 mW
+     - 3.34 mW
+     - 3.45 mW
+   * - bank drivers
+     - below 0.01 mW
+     - below 0.01 mW
+     - below 0.01 mW
+   * - buffer
+     - 0.54 mW
+     - 0.27 mW
+     - 0.71 mW
+   * - regulator, with the pass device's drop
+     - 2.49 mW
+     - 1.73 mW
+     - 3.32 mW
+   * - total
+     - 6.89 mW
+     - 5.76 mW
+     - 8.03 mW
+
+The function bench's power row reads 6.70 to 7.17 mW at tt over codes 0, 16
+and 31 against the specification's 15 mW.
 
 Area
 ----
@@ -187,21 +424,21 @@ The macro needs no sequencing from the system. The steps below run by
 themselves after the supply ramps, with figures from the function bench.
 
 1. The bias starts within 10 us of the supply passing 1.62 V (at most
-   @BIAS_START@ in bias_startup). Until it runs, the regulator's pass gate is
+   0.74 us in bias_startup). Until it runs, the regulator's pass gate is
    held at vdd and its reference at vss.
 2. Once ireg flows, the regulator's reference ramps linearly to vref and
-   vtank follows it without overshoot (peak at most @VTANK_PEAK@, within 1 mV
-   of its final value at most @VTANK_SETTLE@ after the bias current arrives).
+   vtank follows it without overshoot (peak at most 1.202 V, within 1 mV
+   of its final value at most 1.84 us after the bias current arrives).
 3. The tail filter is precharged through a transmission gate while vtank
    rises. The macro's ready signal rises 200 ns after the bias has started
    and vtank has entered its window (0.966 vref).
 4. With ready high, en steers the tail current into the pair. The tank starts
    from the bench's kick and reaches 400 mVpp at the divider input within
-   @SWING_TIME@. vtank moves by at most @ENABLE_STEP@ at an enable or a
+   32.6 ns (ss_cold, code 31). vtank moves by at most 3.18 mV (4.66 mV at ss and -40 C with low passives) at an enable or a
    disable.
 
 If en is high through the supply ramp, the core stays on the dummy until
-ready, and no core device sees more than @STRESS_EARLY@.
+ready, and no core device sees more than 1.881 V.
 
 Trim procedure
 --------------
@@ -256,7 +493,7 @@ the flow times presc at 200 MHz. The third-harmonic mode that would give
 1).
 
 The search logic passes the stock OpenROAD flow on sky130hd (flow/run.py)
-with @FLOW@.
+with no routing violation, 0.485 ns of setup slack and 0.209 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate, and 726 cells on a die 141.6 um square.
 
 Behavioural model
 -----------------
@@ -286,14 +523,110 @@ d_cosim under Icarus, and puts 10 mV at 1 MHz on vdd. The lossless tank
 equation puts the frequency about 0.2% high at code 16, and the fit carries
 the rest as a small negative core capacitance.
 
-@MODEL@
+The characterised parameters and the model's figures from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - primary capacitance (fitted)
+     - 766.9 fF
+     - 765.3 fF
+     - 716.6 fF
+   * - core capacitance on the secondary (fitted)
+     - -62.4 fF
+     - 10.2 fF
+     - -77.4 fF
+   * - bank at code 0
+     - 1633.11 fF
+     - 1808.74 fF
+     - 1465.47 fF
+   * - bank bits 0 to 4
+     - 25.93, 54.77, 111.14, 221.20, 444.06 fF
+     - 30.34, 63.80, 129.37, 257.75, 517.32 fF
+     - 21.95, 46.59, 94.60, 188.05, 377.61 fF
+   * - largest misfit of the bit fit
+     - 13.082 fF
+     - 13.593 fF
+     - 12.495 fF
+   * - rejection at DC, core oscillating
+     - 65.90 dB
+     - 65.35 dB
+     - 76.08 dB
+   * - rejection at 1 MHz, core oscillating
+     - 42.99 dB
+     - 43.21 dB
+     - 42.16 dB
+   * - frequency against vtank (core, pair, bank, tap)
+     - 4.1789 MHz/V
+     - 6.1711 MHz/V
+     - 3.2313 MHz/V
+   * - frequency against the buffer's supply
+     - -3.7904 MHz/V
+     - 0.2247 MHz/V
+     - -1.2397 MHz/V
+   * - frequency against the tail current
+     - 1.5333 MHz/mA
+     - 1.7327 MHz/mA
+     - 0.4900 MHz/mA
+   * - tail current against the bias supply
+     - 15.453 uA/V
+     - 34.961 uA/V
+     - 14.765 uA/V
+   * - tail filter corner, share passing it
+     - 68.3 kHz, 0.919
+     - 57.3 kHz, 0.669
+     - 83.9 kHz, 1.019
+   * - frequency against the bias supply
+     - 0.0237 MHz/V
+     - 0.0606 MHz/V
+     - 0.0072 MHz/V
+   * - buffer delay against its supply
+     - -131.820 ps/V
+     - -170.400 ps/V
+     - -98.760 ps/V
+   * - model's DC pushing
+     - 0.0239 MHz/V
+     - 0.0640 MHz/V
+     - 0.0075 MHz/V
+   * - code 16, transistors
+     - 2437.1841 MHz
+     - 2306.9670 MHz
+     - 2579.8471 MHz
+   * - code 16, model
+     - 2441.8305 MHz
+     - 2311.5314 MHz
+     - 2584.9123 MHz
+   * - agreement
+     - 0.1906%
+     - 0.1979%
+     - 0.1963%
+   * - searched code, model frequency there
+     - 16, 2441.830 MHz
+     - 6, 2443.676 MHz
+     - 29, 2439.098 MHz
+   * - trim error
+     - 1.830 MHz
+     - 3.676 MHz
+     - 0.902 MHz
+   * - sidebands, 10 mV at 1 MHz
+     - -74.82 dBc
+     - -68.65 dBc
+     - -77.95 dBc
+   * - longest run, CPU
+     - 1165.4 s
+     - 1119.6 s
+     - 1240.6 s
 
 Curves
 ------
 
 The curves are drawn by doc/plots.py (``make plots``) from the printed
-figures of @CI_RUN@ and of ``make sweeps``, and the layout views by
-layout/plot.py.
+figures of that run and of ``make sweeps``, and from the function bench's
+waveforms at tt, code 16. It calls layout/plot.py for the layout views.
 
 .. image:: frequency_code.png
 .. image:: pushing.png

@@ -45,9 +45,8 @@ run that covers each finding, with its figure from the last full
        with the Miller capacitor across the inverting second stage.
      - regulator_loop at en = 0 and 1, every corner, with the core, pair, bank,
        buffer and transformer as load and a bench load swept from 0.3 to 10 mS:
-       at least 57.7 degrees and 11.9 dB (ss_cold); at the crossings at least
-       57.5 degrees and 13.2 dB; the same at the crossings in
-       signoff/crossings.toml
+       at least 56.6 degrees and 10.8 dB (ss_cold); at the crossings in
+       signoff/crossings.toml at least 56.5 degrees and 12.1 dB
    * - 3
      - If the bias starts late, the OTA wakes with vtank at 0 and pulls the
        pass gate low. About 20 mA then charges vtank to vdd, and an enable
@@ -58,7 +57,7 @@ run that covers each finding, with its figure from the last full
      - function bench at every corner, supply ramp, enable, disable, enable,
        with stress over the whole run: at most 1.880 V (ff_hot, code 0);
        regulator_startup with the bias early and late, bleeder only and loaded:
-       vtank at most 1.201 V
+       vtank at most 1.202 V
    * - 4
      - The search hangs when the prescaler stops, and a runaway prescaler
        (2934 counts from a third-harmonic mode) wraps an 11-bit counter to
@@ -107,9 +106,10 @@ run that covers each finding, with its figure from the last full
      - The buffer runs from vtank with LVT devices, the tail mirror gate has
        an RC filter with a corner near 100 kHz that stays charged while the
        core is disabled, and the model carries the buffer's delay term.
-     - not built yet: the model bench (sideband_dbc) is listed in
-       signoff/pending. The measured paths are in the supply path sweep, and
-       the restated column is under R1 below
+     - model bench (ripple, ripple_stretch), every path measured from
+       transistors at the same corner: sidebands at most -68.7 dBc (ss_cold, code 16),
+       with the buffer's delay term at 99 to 170 ps/V; the supply path sweep and
+       the restated column are under R1 below
    * - 8
      - A binary bank from 1.84 pF puts code 16 at 2416 MHz, only 16 MHz
        inside the band, and a blanket 12% MIM shift understates small units
@@ -176,9 +176,9 @@ revised plan was reviewed again, and five faults came back.
        has 29 pF.
      - function bench prints the tail-current step at the enable and its
        settling (60 to 191 uA, settled within 1% in 14 to 30 ns); the vtank
-       step at enable and disable is at most 4.09 mV (tt, code 0, row
-       enable_step) against the 5 mV budget, and 5.86 mV at the low-passive
-       crossing, open in signoff/pending
+       step at enable and disable is at most 3.18 mV (tt, code 0, row
+       enable_step) against the 5 mV budget, and 4.66 mV at the low-passive
+       crossing (row crossing_enable_step)
    * - 12
      - With steering, the AC runs at en 0 and 1 both see the buffer idling
        at its trip point, while the running buffer presents much less. A
@@ -193,9 +193,10 @@ revised plan was reviewed again, and five faults came back.
        that no pole below crossover may depend on the load.
      - row regulator_load_step (100 uA on vtank with the core oscillating,
        codes 0 and 31, every corner, ringing at most 23%): ringing at most
-       0.32%, dip at most 0.66 mV; regulator_loop sweeps a bench load of 0.3 to
-       10 mS and holds the worst margin: crossover within 1% over the sweep at
-       a fixed current, margins at least 57.7 degrees and 11.9 dB
+       0.23%, dip at most 0.55 mV; regulator_loop sweeps a bench load of 0.3 to
+       10 mS and holds the worst margin, at least 56.6 degrees and 10.8 dB;
+       the model bench takes the rejection with the core oscillating, at least
+       65.4 dB at DC and 42.2 dB at 1 MHz
    * - 13
      - A real power-up in every transient bench costs about 600,000 steps
        at the window's step before anything is measured.
@@ -206,8 +207,9 @@ revised plan was reviewed again, and five faults came back.
        its mirror reference.
      - every transient bench prints its longest run's CPU time (cpu_s) and its
        operating-point checks; the longest runs took 7 to 11 minutes of CPU in
-       the function bench and about 3 minutes in pushing, coverage and the load
-       step
+       the function bench, about 3 minutes in pushing, coverage and the load
+       step, and 19 to 21 minutes in the model bench, whose rippled run holds
+       a whole period of the 1 MHz tone
 
 Review of the first circuit
 ---------------------------
@@ -241,8 +243,8 @@ These are the faults found there and what now covers them.
        2 MHz/V is not reached at code 31, so the ripple column is restated
        from these figures: with 4.08 MHz/V, only the plan's 20 dB of
        rejection at 1 MHz and the buffer's 166 ps/V of delay, 10 mV at 1 MHz
-       gives about -52 dBc, and with the measured 44 dB far less. The
-       ripple row itself needs the model and stays in signoff/pending
+       gives about -52 dBc, and with the measured 44 dB far less. The model
+       bench reads at most -68.7 dBc with every path measured
    * - R2
      - The regulator was a single-stage PMOS-pair amplifier, not the
        specification's two-stage Miller OTA, with 35 dB of DC rejection and
@@ -251,11 +253,11 @@ These are the faults found there and what now covers them.
        enable steers the tail to a dummy, so the regulator's load does not
        step. Its rail is sized for rejection and stability.
      - regulator_rejection_dc (at least 50 dB): at least 68.2 dB, and at least
-       43.9 dB at 1 MHz; regulator_loop, regulator_psrr and regulator_startup
+       44.0 dB at 1 MHz; regulator_loop, regulator_psrr and regulator_startup
        at every corner, and the loop at the crossings in
-       signoff/crossings.toml; vtank step at enable and disable at most 4.09 mV
-       (tt, code 0), and 5.86 mV at ss and -40 C with low passives, code 0,
-       which stands open in signoff/pending
+       signoff/crossings.toml; vtank step at enable and disable at most 3.18 mV
+       (tt, code 0), and 4.66 mV at ss and -40 C with low passives, code 0,
+       after the nulling resistor and the rail grew by 25% (doc/failures.rst)
    * - R3
      - The start-up was measured from a DC operating point, which always
        left the tail filter fully charged, and with a 40 fC kick.
@@ -287,8 +289,8 @@ These are the faults found there and what now covers them.
        0.012 and 0.015 MHz. With 68 dB of regulator rejection, vtank moves
        only 0.085 mV between the supply ends, so the peak's position moves
        pushing by less than 0.01 MHz and the shaping buys no measurable DC
-       margin on this rail; its use is against the residue at 1 MHz, which
-       the model will show
+       margin on this rail. The model bench measures the paths with the shaping
+       in place, and its sidebands at 1 MHz are at most -68.7 dBc
    * - R6
      - Code 31 landed at 2422 MHz at ff_hot, short of the plan's margin,
        and the drawn core moves every corner down.

@@ -135,7 +135,8 @@ Miller OTA too slow for the core enable
    carries the enable step with about 50 to 65 mV of droop (regulator_step in
    ``make sweeps``). Its DC rejection is only 35 to 37 dB, because the
    single-stage amplifier has a DC gain of 15 to 30, and the topology is not
-   the Miller OTA that the specification names. Both stay in signoff/pending.
+   the Miller OTA that the specification names. Both stood in signoff/pending
+   until the regulator of the next entry replaced it.
 
 Low phase margin at a crossing
    The regulator loop at ss and -40 C with low resistors and capacitors, core

@@ -1,4 +1,4 @@
-"""Datasheet curves from the printed figures of the last signoff run and of the recorded sweeps."""
+"""Datasheet curves from the last signoff run and the recorded sweeps, and the layout views."""
 
 import os
 import re

@@ -34,62 +34,68 @@ and vtank is in its window.
 
 ## Results
 
-Every figure below is from the transistors of all six cells, with the pair
-and the bank extracted from their layouts (capacitance only) and the other
-four as schematics with junction areas and the estimated route loads of
-cir/wires.spice. None is from the model. Each is the worst over the corners
-(tt, ss_cold, ff_hot) and the row's codes or samples, as the full `signoff
-run` of signoff/guitank.toml made it in a clean clone by `.ci/run` on
-2026-12-22 (verdict SIGNOFF OPEN, the open rows being those of
-signoff/pending). The trim column says whether the figure was taken after
-the reference trim.
+Every figure below is the worst over the corners (tt, ss_cold, ff_hot) and
+the row's codes or samples, as the full `signoff run` of signoff/guitank.toml
+made it in a clean clone of commit 6d540d3 by `.ci/run` on 2026-12-22. Every
+row was met. The source column says what was simulated. "Extracted" is all
+six cells as transistors, with the pair and the bank extracted from their
+layouts (capacitance only) and the other four as schematics with junction
+areas and the estimated route loads of cir/wires.spice. "Schematic" is the
+block on its own, and "model" is the Verilog-A model, characterised at the
+same corner by the model bench. The logic rows come from the RTL and its
+routed layout. The trim column says whether the figure was taken after the
+reference trim. doc/datasheet.rst gives the same figures with the model's
+parameters, the power by block and the start-up sequence.
 
-| Row | Limit | Result | Where | Trim | Bench |
-|---|---|---|---|---|---|
-| Pushing, 1.62 to 1.98 V | at most 2 MHz | 0.075 MHz | ff_hot, code 0 | after | pushing |
-| Pushing, 8 mismatch samples | at most 2 MHz | 0.014 MHz | tt, code 16 | after | pushing |
-| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2437.2 to 2445.5 MHz | tt to ff_hot | after | coverage |
-| Swing at the divider input | at least 400 mVpp | 544 mVpp | ss_cold, code 31 | after | function |
-| Enable to 400 mVpp | at most 100 ns | 32.6 ns | ss_cold, code 31 | after | function |
-| Power, all blocks | at most 15 mW | 7.17 mW | tt, code 0 | after | function |
-| Reference current at 27 C | 95 to 105 uA | 99.21 to 100.67 uA | tt, 1.62 V | after | bias_trim |
-| Reference current, 16 mismatch samples | 95 to 105 uA | 98.12 to 101.76 uA | tt | after | bias_trim |
-| Smallest bank step | at least 0 fF | 19.6 fF | ff_hot | none | bank |
-| Smallest bank step, 30 mismatch samples | at least 0 fF | 23.4 fF | tt | none | bank |
-| Largest voltage on a core device | at most 1.98 V | 1.880 V | ff_hot, code 0 | after | function |
-| Middle code at typical | 2400 to 2483.5 MHz | 2437.2 MHz | tt, code 16 | after | function |
-| Swing at the middle code | at least 400 mVpp | 1423 mVpp | ss_cold, code 16 | after | function |
-| Regulator phase margin, core off and on | at least 45 deg | 57.7 deg | ss_cold | none | regulator_loop |
-| Regulator gain margin, core off and on | at least 10 dB | 11.9 dB | ss_cold | none | regulator_loop |
-| Reference start-up after 1.62 V | at most 10 us | 0.74 us | ss_cold, 1 us ramp | before | bias_startup |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -123.3 dBc/Hz | ff_hot | none | noise |
-| Regulator rejection at DC (plan) | at least 50 dB | 68.2 dB | ss_cold | none | regulator_psrr |
-| Regulator rejection at 1 MHz (plan) | at least 20 dB | 43.9 dB | ff_hot | none | regulator_psrr |
-| vtank peak at power-up (plan) | at most 1.3 V | 1.201 V | ff_hot | none | regulator_startup |
-| vtank settled after the bias starts (plan) | at most 2 us | 1.78 us | ss_cold | none | regulator_startup |
-| Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 0.32% | ff_hot, code 0 | after | load_step |
-| Core device voltage with en high through the ramp | at most 1.98 V | 1.881 V | ff_hot, code 0 | after | function |
-| vtank step at an enable or a disable (plan) | at most 5 mV | 4.09 mV | tt, code 0 | after | function |
+| Row | Limit | Result | Where | Source | Trim | Bench |
+|---|---|---|---|---|---|---|
+| Pushing, 1.62 to 1.98 V | at most 2 MHz | 0.075 MHz | ff_hot, code 0 | extracted | after | pushing |
+| Pushing, 8 mismatch samples | at most 2 MHz | 0.014 MHz | tt, code 16 | extracted | after | pushing |
+| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2437.2 to 2445.5 MHz | tt to ff_hot | extracted | after | coverage |
+| Swing at the divider input | at least 400 mVpp | 536 mVpp | ss_cold, code 31 | extracted | after | function |
+| Enable to 400 mVpp | at most 100 ns | 32.6 ns | ss_cold, code 31 | extracted | after | function |
+| Power, all blocks | at most 15 mW | 7.17 mW | tt, code 0 | extracted | after | function |
+| Reference current at 27 C | 95 to 105 uA | 99.21 to 100.67 uA | tt, 1.62 V | schematic | after | bias_trim |
+| Reference current, 16 mismatch samples | 95 to 105 uA | 98.12 to 101.76 uA | tt | schematic | after | bias_trim |
+| Smallest bank step | at least 0 fF | 19.6 fF | ff_hot | extracted | none | bank |
+| Smallest bank step, 30 mismatch samples | at least 0 fF | 23.4 fF | tt | extracted | none | bank |
+| Largest voltage on a core device | at most 1.98 V | 1.880 V | ff_hot, code 0 | extracted | after | function |
+| Searched code against 2.44 GHz | at most 10 MHz | 3.68 MHz | ss_cold, code 6 | model | after | model |
+| Sidebands from 10 mV at 1 MHz | at most -30 dBc | -68.7 dBc | ss_cold, code 16 | model | after | model |
+| Sidebands, stretch | at most -40 dBc | -68.7 dBc | ss_cold, code 16 | model | after | model |
+| Model against the transistors at code 16 | at most 1% | 0.198% | ss_cold, code 16 | model, extracted | after | model |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -123.3 dBc/Hz | ff_hot | schematic | none | noise |
+| Middle code at typical | 2400 to 2483.5 MHz | 2437.2 MHz | tt, code 16 | extracted | after | function |
+| Swing at the middle code | at least 400 mVpp | 1421 mVpp | ss_cold, code 16 | extracted | after | function |
+| Regulator phase margin, core off and on | at least 45 deg | 56.6 deg | ss_cold | schematic | none | regulator_loop |
+| Regulator gain margin, core off and on | at least 10 dB | 10.8 dB | ss_cold | schematic | none | regulator_loop |
+| Reference start-up after 1.62 V | at most 10 us | 0.74 us | ss_cold, 1 us ramp | schematic | before | bias_startup |
+| Search logic bench | 0 failures | 0 | | RTL | none | logic |
+| Search logic reset test | 0 unknown outputs | 0 | | RTL | none | logic |
+| Search logic routed | 0 violations | 0 | | layout | none | flow |
+| Search logic setup slack, 5% derate | at least 0 ns | 0.485 ns | slow | layout | none | flow |
+| Search logic hold slack, 5% derate | at least 0 ns | 0.209 ns | fast | layout | none | flow |
+| Regulator rejection at DC (plan) | at least 50 dB | 68.2 dB | ss_cold | schematic | none | regulator_psrr |
+| Regulator rejection at 1 MHz (plan) | at least 20 dB | 44.0 dB | ff_hot | schematic | none | regulator_psrr |
+| vtank peak at power-up (plan) | at most 1.3 V | 1.202 V | ff_hot | schematic | none | regulator_startup |
+| vtank settled after the bias starts (plan) | at most 2 us | 1.84 us | ss_cold | schematic | none | regulator_startup |
+| Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 0.23% | ss_cold, code 31 | extracted | after | load_step |
+| Core device voltage with en high through the ramp | at most 1.98 V | 1.881 V | ff_hot, code 0 | extracted | after | function |
+| vtank step at an enable or a disable (plan) | at most 5 mV | 3.18 mV | tt, code 0 | extracted | after | function |
+
+signoff/crossings.toml holds the regulator loop and the vtank step at the
+crossings of the ranges (fast and hot at 1.62 V, and the passives against the
+transistors), and reads at least 56.5 degrees, 12.1 dB and at most 4.66 mV
+(ss and -40 C with low passives, code 0) in the same run. signoff/pair.toml
+and signoff/bank.toml end in SIGNOFF PASS, and every planted fault is
+caught. signoff/pending holds no row.
 
 The function bench also prints figures that hold no row. Over every corner
-and code, the tail current moves by 60 to 191 uA when it is steered into
-the pair and settles within 1% in 14 to 30 ns, the kick moves a drain by 0.41
-to 0.50 mV, and the drain's third harmonic is 0.038 to 0.086 of the
-fundamental at 87 to 161 degrees from three times the fundamental's phase
-(180 degrees flattens the top).
-
-signoff/crossings.toml holds the regulator loop at the crossings (at least
-57.5 degrees and 13.2 dB in the same run), and signoff/pair.toml and
-signoff/bank.toml end in SIGNOFF PASS. The vtank step row at the crossings
-was added after that run: in `make sweeps` and in a run of
-signoff/crossings.toml alone it reads 5.86 mV at ss and -40 C with low
-passives, code 0, against 5 mV, and it stands in signoff/pending. The row
-enable_step of signoff/guitank.toml was added after the run too, on the
-figure that the function bench already printed there.
-
-The search trim, the ripple sidebands and the model's agreement need the
-Verilog-A model and the search logic, which are not built yet. They stay in
-signoff/pending with the other open items.
+and code, the tail current moves by 60 to 192 uA when it is steered into the
+pair and settles within 1% in 14 to 30 ns, the kick moves a drain by 0.41 to
+0.50 mV, and the drain's third harmonic is 0.038 to 0.086 of the fundamental
+at 87 to 161 degrees from three times the fundamental's phase (180 degrees
+flattens the top).
 
 ## Ports
 
@@ -153,7 +159,14 @@ Python packages of requirements.txt, simulates the whole circuit at typical
 packages, compiles the Python, builds the layout, runs the tests (pytest) and
 runs `signoff run` on every configuration in signoff/. `.ci/run` installs
 what these need and calls `make check`. `make sweeps` runs the longer sweeps
-that stay outside CI and writes doc/sweeps.rst, and `make plots` draws the
+that stay outside CI and writes doc/sweeps.rst. The recorded sweeps were
+made before the regulator's nulling resistor and rail capacitor grew by 25%
+(doc/failures.rst). The sections that include the regulator (its loop, step,
+rejection and start-up, the pushing runs of the primary capacitance sweep and
+the function bench at the crossings) therefore show the 1.23 nF rail, while
+the tank, bias, buffer, bank and supply-path sections do not involve it. A
+rerun after the change was stopped unfinished, and signoff/crossings.toml
+holds the present regulator at the crossings. `make plots` draws the
 datasheet's curves from the last `make check` and `make sweeps`. The
 datasheet, doc/datasheet.rst, is the reference for integrators.
 
@@ -228,11 +241,15 @@ drawn on the bus of bit 2 (caught by monotonic, and it moves the model's bank
 capacitances), and a search counter that wraps instead of saturating (caught
 by logic_bench).
 
-The last `.ci/run` in a clean clone on the 8 cores of this machine took
-42 minutes of wall time while `make sweeps` ran beside it, nearly all of it
-in `signoff run` of signoff/guitank.toml. The function bench's runs cost 7 to
-11 minutes of CPU each, because each carries the whole power-up at a 10 ps
-step.
+The `.ci/run` of the results above (commit 6d540d3, in a clean clone on the 8
+cores of this machine) took 68 minutes of wall time, with `make sweeps`
+running beside it for its first 50 minutes. The one before it, on the same
+circuits and benches except for the model bench's DC rejection window, ran
+alone in 56 minutes. Nearly all of the time is `signoff run` of
+signoff/guitank.toml, which aims at 30 minutes and misses it. The function
+bench's runs cost 7 to 11 minutes of CPU each, because each carries the whole
+power-up at a 10 ps step, and the model bench's rippled run 19 to 21 minutes,
+because it holds a whole period of the 1 MHz tone.
 
 ## Layout of the repository
 
