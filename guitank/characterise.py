@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from guitank import paths, simulate, tank
+from guitank import paths, simulate, tank, trim
 
 CODES = 32
 BITS = 5
@@ -56,7 +56,7 @@ end
 .end
 """
 
-TAIL = "@m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]"
+TAIL = paths.TAIL
 
 BIAS_ANALYSIS = f"""save all {TAIL}
 op
@@ -75,16 +75,10 @@ class CharacterisationError(RuntimeError):
 
 
 def read(output, name):
-    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
-    if not match:
-        raise CharacterisationError(f"the run printed no {name}")
     try:
-        value = float(match.group(1))
-    except ValueError as error:
-        raise CharacterisationError(f"{name} = {match.group(1)} is not a number") from error
-    if not math.isfinite(value):
-        raise CharacterisationError(f"{name} is not finite")
-    return value
+        return trim.read_value(output, name)
+    except trim.TrimError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def bank_capacitance(env, directory):

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from guitank import measure, simulate
+from guitank.trim import TrimError, read_value
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = Path("build/model/guitank.osdi")
@@ -45,7 +46,6 @@ SEARCH_STEP = 200e-12
 PORTS = "vdd code0 code1 code2 code3 code4 frequency presc carrier"
 MODEL_ISSUE = re.compile(r"unrecognized parameter|model issue|no such (device|model)|unknown model",
                          re.IGNORECASE)
-VALUE = re.compile(r"^(\S+) = (\S+)$", re.MULTILINE)
 
 
 class ModelError(RuntimeError):
@@ -318,20 +318,11 @@ def _run(directory, name, deck):
 
 def _printed(log, names):
     found = {}
-    for match in VALUE.finditer(log):
-        if match.group(1) in names:
-            if match.group(1) in found:
-                raise ModelError(f"ngspice printed {match.group(1)} twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise ModelError(f"cannot read {match.group(0)!r}") from error
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError("ngspice printed no " + ", ".join(missing))
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise ModelError(f"ngspice printed {name} = {value}")
+    for name in names:
+        try:
+            found[name] = read_value(log, name)
+        except TrimError as error:
+            raise ModelError(f"ngspice output: {error}") from None
     return found
 
 

@@ -1,9 +1,9 @@
 """Whole circuit on bench supplies: each block that hangs from vtank, the bias and itail on a source of its own."""
 
 import shutil
-import sys
 
 from guitank import measure, simulate
+from guitank.trim import read_value
 
 VDD = 1.8
 VTANK = 1.2
@@ -124,10 +124,7 @@ def reference_current(env, directory, trim, supply):
     """Reference current into the core from the bias at one supply, core disabled."""
     name = f"reference_{supply:.2f}".replace(".", "p")
     output = simulate.run(directory, name, deck(env, name, 0, trim, {"bias": supply}, OPERATING_POINT))
-    for line in output.splitlines():
-        if line.strip().startswith("i(vitail)"):
-            return float(line.split("=")[1])
-    raise measure.MeasurementError(f"{name} printed no i(vitail)")
+    return read_value(output, "i(vitail)")
 
 
 def transient(env, directory, name, code, trim, settings, stop):
