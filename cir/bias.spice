@@ -1,4 +1,4 @@
-.subckt bias vdd vss trim0 trim1 trim2 trim3 itest ireg itail
+.subckt bias vdd vss trim0 trim1 trim2 trim3 itest ireg itail pd
 
 * beta multiplier
 * lvt pmos throughout, because the standard pfet needs 1.3 v of vsg at -40 c
@@ -20,7 +20,8 @@ xrb rb vss vss sky130_fd_pr__res_high_po w=0.69 l=31 $ 15k sets 3.6 ua
 * start-up
 xmsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 ua pull-up at every corner
 xmsu2 su ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ outruns msu1 ten times once running
-xmsu3 pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down from zero current
+xmsu3 pg su suen vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down from zero current
+xmsu4 suen pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide so that msu3 alone sets the start-up pull
 
 * ctat branch
 xmp3 p3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ptat bias for mc1
@@ -165,4 +166,18 @@ xmpa a1 op vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=24.36 
 xmpac itail oc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=40 ad=92.8 as=97.44 pd=651.6 ps=684.2 $ cascode, four times the mirror width
 xmpg g1 op vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 fingers, 20 ua
 xmpgc ireg oc g1 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ cascode, four times the mirror width
+
+* power-down
+* every mirror gate is taken to its rail, so nothing is left in weak inversion and the outputs are clamped low
+* the start-up pull-down is opened in series rather than su pulled low, because msu1 would then draw its 1 ua
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet for a mid-rail trip
+xpdpg pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outpulls the stopped loop, junction only while running
+xpdng ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdcb cb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the ctat follower off
+xpdsum sum pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdtg tg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdop op pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpditail itail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the tail filter through its resistor
+xpdireg ireg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -1,7 +1,7 @@
 * guitank top level: six leaf cells, the lumped transformer and the estimated wires
-.subckt guitank vdd vss vref en code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 itest outp outn
-xbias vdd vss trim0 trim1 trim2 trim3 itest ireg itail bias
-xregulator vdd vss vref ireg vtank regulator
+.subckt guitank vdd vss vref en pd code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 itest outp outn
+xbias vdd vss trim0 trim1 trim2 trim3 itest ireg itail pd bias
+xregulator vdd vss vref ireg vtank pd regulator
 xcore vdd vss vtank vref itail en tail steer drainp drainn vgate core
 xpair vss vtank vgate tail steer drainp drainn gatep gaten pair
 xbank vss vtank vref gatep gaten code0 code1 code2 code3 code4 bank

@@ -1,6 +1,6 @@
 * regulator: 1.2 V tank supply from vref, pmos pass device on the dirty rail
 
-.subckt regulator vdd vss vref ireg vtank
+.subckt regulator vdd vss vref ireg vtank pd
 
 * the loop crosses over on the 1.54 nF rail, so crossover and margin do not depend on the load conductance
 * gm1 times rz sets the output impedance up to crossover, which holds the buffer's start-up step within 5 mV
@@ -25,7 +25,8 @@ xsoftpull softhold vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12
 * precharge
 * the follower lifts the reference to about vref less one threshold as soon as the hold ends
 * its drain is on vdd because the hold current would otherwise pull vref down by about 18 mV
-xprecharge vdd vref reference vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, off once the ramp passes vref less vth
+xprecharge prechargesupply vref reference vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, off once the ramp passes vref less vth
+xprechargeon prechargesupply pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens in power-down, where the follower would feed the held reference
 
 * first stage
 * vtank drives the output side, so first falls and the pass gate rises as vtank rises
@@ -174,5 +175,9 @@ xpullup sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0
 xinvn hold sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
 xinvp hold sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet for a mid-rail trip
 xclamp gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outpulls the 100 uA sink while it starts
+
+* power-down discharge
+* ireg stops with the bias, which holds the pass gate at vdd and the reference at vss, so only vtank needs a switch
+xdischarge vtank pd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ empties the rail in well under a microsecond
 
 .ends regulator

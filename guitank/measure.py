@@ -202,6 +202,24 @@ def read_raw(path):
     return names, kinds, data
 
 
+def read_vectors(path, names):
+    """Read a binary rawfile written by `write FILE VECTOR ...`: the scale, then one vector for each name.
+
+    ngspice decorates the written names (i(...) for a current), so they are
+    taken by position, and a count that differs from names raises
+    MeasurementError.
+    """
+    found, _, data = read_raw(path)
+    if len(found) != len(names) + 1:
+        raise MeasurementError(f"{path} holds {len(found)} vectors, expected the scale and {len(names)}")
+    if len(data) < 2:
+        raise MeasurementError(f"{path} holds no waveform")
+    columns = {"scale": data[:, 0]}
+    for index, name in enumerate(names, 1):
+        columns[name] = data[:, index]
+    return columns
+
+
 def cycle_means(time, signal, crossings):
     """Average of signal over each cycle between successive crossing times."""
     crossings = np.asarray(crossings, dtype=float)

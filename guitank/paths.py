@@ -70,7 +70,7 @@ set numdgt=9
 
 # the regulator's input diode stays on ireg so that the bias outputs sit where they do in the macro
 BIAS = """{trim_sources}
-xbias bias_supply 0 trim0 trim1 trim2 trim3 itest ireg itail_source bias
+xbias bias_supply 0 trim0 trim1 trim2 trim3 itest ireg itail_source 0 bias
 vtester tester 0 0.9
 rtester tester itest 10
 xregulator_input ireg ireg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"""

@@ -28,7 +28,7 @@ rtrim1 logic1 trim1 1k
 rtrim2 logic2 trim2 1k
 rtrim3 logic3 trim3 1k
 
-xbias vdd 0 trim0 trim1 trim2 trim3 itest ireg itail bias
+xbias vdd 0 trim0 trim1 trim2 trim3 itest ireg itail 0 bias
 
 * loads
 vtester itest 0 0.9

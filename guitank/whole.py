@@ -61,14 +61,22 @@ def pwl(name, nodes, points):
     return f"{name} {nodes} pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def enable_source(vsupply, edges, early=False):
-    """en at vdd level, toggled at each edge; early holds it high through the supply ramp."""
-    points = [(0.0, 0.0), (RAMP, vsupply)] if early else [(0.0, 0.0)]
-    level = vsupply if early else 0.0
+def logic_source(name, node, vsupply, edges, high_at_start=False):
+    """A vdd-level input toggled at each edge; high_at_start holds it high through the supply ramp."""
+    points = [(0.0, 0.0), (RAMP, vsupply)] if high_at_start else [(0.0, 0.0)]
+    level = vsupply if high_at_start else 0.0
     for edge in edges:
         points += [(edge, level), (edge + EDGE, vsupply - level)]
         level = vsupply - level
-    return pwl("venable", "enable 0", points)
+    return pwl(name, f"{node} 0", points)
+
+
+def enable_source(vsupply, edges, early=False):
+    return logic_source("venable", "enable", vsupply, edges, early)
+
+
+def powerdown_source(vsupply, edges=(), high_at_start=False):
+    return logic_source("vpowerdown", "powerdown", vsupply, edges, high_at_start)
 
 
 def kick_source(times):
@@ -87,10 +95,10 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
     the unpowered one at time zero.
     """
     checks = checks or {}
-    data = f"{name}.txt"
+    data = f"{name}.raw"
     nodes = " ".join(vector(node) for node in STRESS_NODES)
     saved = " ".join(PROBES[probe][0] for probe in probes)
-    control = ["set numdgt=7"]
+    control = ["set numdgt=7", "set filetype=binary"]
     if checks:
         control += ["op", *[f"let {key} = {expression}" for key, expression in checks.items()],
                     *[f'echo "{key} = $&{key}"' for key in checks]]
@@ -103,17 +111,19 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
         "let ireference = -i(vreference)",
         f"let tailcurrent = {TAIL}",
         *[f"let {probe} = {PROBES[probe][1]}" for probe in probes],
-        f"wrdata {data} out isupply ireference v(xguitank.vtank) v(xguitank.xcore.ready) tailcurrent {nodes} "
+        f"write {data} out isupply ireference v(xguitank.vtank) v(xguitank.xcore.ready) tailcurrent {nodes} "
         f"{' '.join(probes)}",
     ]
     values = {"held": held, "vsupply": vsupply, "code": code, "trim": trim_code, "tramp": RAMP,
               "ripple": ripple, "tone": tone}
+    if not any(source.startswith("vpowerdown ") for source in sources):
+        sources = [*sources, powerdown_source(vsupply)]
     deck = simulate.whole_circuit(env["header"], env["netlist"],
                                   {key: f"{value:.6g}" for key, value in values.items()}, control,
                                   extra=sources)
     output = simulate.run(directory, name, deck)
     names = ["out", "isupply", "ireference", "vtank", "ready", "tailcurrent"] + STRESS_NODES + list(probes)
-    columns = measure.read_columns(directory / data, names)
+    columns = measure.read_vectors(directory / data, names)
     columns["time"] = columns.pop("scale")
     return columns, {key: trim.read_value(output, key) for key in checks}
 

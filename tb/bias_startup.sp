@@ -13,7 +13,7 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 logic 1k
 
-xbias vdd 0 trim0 trim1 trim2 trim3 itest ireg itail bias
+xbias vdd 0 trim0 trim1 trim2 trim3 itest ireg itail 0 bias
 
 * loads
 vtester itest 0 0.9

@@ -21,7 +21,7 @@ ibias pbias 0 20u
 xbiasd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiaso ireg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xreg vdd 0 vref ireg vtank regulator
+xreg vdd 0 vref ireg vtank 0 regulator
 iinject 0 vtank dc 0 ac 0
 
 * macro loads at their operating point, bank at the middle code
@@ -46,49 +46,49 @@ xdivider divider_supply 0 outp outn divider_input
 vhold hold 0 {vref}
 rsrc1 vsrc vref1 1k
 xbiaso1 ireg1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep1 vdd 0 vref1 ireg1 rail1 regulator
+xsweep1 vdd 0 vref1 ireg1 rail1 0 regulator
 isink1 rail1 0 3m
 rload1 rail1 hold 3.33k
 iinject1 0 rail1 dc 0 ac 0
 rsrc2 vsrc vref2 1k
 xbiaso2 ireg2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep2 vdd 0 vref2 ireg2 rail2 regulator
+xsweep2 vdd 0 vref2 ireg2 rail2 0 regulator
 isink2 rail2 0 3m
 rload2 rail2 hold 1k
 iinject2 0 rail2 dc 0 ac 0
 rsrc3 vsrc vref3 1k
 xbiaso3 ireg3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep3 vdd 0 vref3 ireg3 rail3 regulator
+xsweep3 vdd 0 vref3 ireg3 rail3 0 regulator
 isink3 rail3 0 3m
 rload3 rail3 hold 333
 iinject3 0 rail3 dc 0 ac 0
 rsrc4 vsrc vref4 1k
 xbiaso4 ireg4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep4 vdd 0 vref4 ireg4 rail4 regulator
+xsweep4 vdd 0 vref4 ireg4 rail4 0 regulator
 isink4 rail4 0 3m
 rload4 rail4 hold 100
 iinject4 0 rail4 dc 0 ac 0
 rsrc5 vsrc vref5 1k
 xbiaso5 ireg5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep5 vdd 0 vref5 ireg5 rail5 regulator
+xsweep5 vdd 0 vref5 ireg5 rail5 0 regulator
 isink5 rail5 0 6m
 rload5 rail5 hold 3.33k
 iinject5 0 rail5 dc 0 ac 0
 rsrc6 vsrc vref6 1k
 xbiaso6 ireg6 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep6 vdd 0 vref6 ireg6 rail6 regulator
+xsweep6 vdd 0 vref6 ireg6 rail6 0 regulator
 isink6 rail6 0 6m
 rload6 rail6 hold 1k
 iinject6 0 rail6 dc 0 ac 0
 rsrc7 vsrc vref7 1k
 xbiaso7 ireg7 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep7 vdd 0 vref7 ireg7 rail7 regulator
+xsweep7 vdd 0 vref7 ireg7 rail7 0 regulator
 isink7 rail7 0 6m
 rload7 rail7 hold 333
 iinject7 0 rail7 dc 0 ac 0
 rsrc8 vsrc vref8 1k
 xbiaso8 ireg8 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsweep8 vdd 0 vref8 ireg8 rail8 regulator
+xsweep8 vdd 0 vref8 ireg8 rail8 0 regulator
 isink8 rail8 0 6m
 rload8 rail8 hold 100
 iinject8 0 rail8 dc 0 ac 0

@@ -12,7 +12,7 @@ ibias pbias 0 20u
 xbiasd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiaso ireg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xreg vdd 0 vref ireg vtank regulator
+xreg vdd 0 vref ireg vtank 0 regulator
 
 * core tail as a current source, running buffer as 600 ohm and 2 pF
 * 3.9 mA here with the buffer and the bleeder makes the 6 mA largest load

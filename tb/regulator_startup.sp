@@ -20,7 +20,7 @@ xbiasobare iregbare pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 a
 
 * loaded as in the macro, buffer as 600 ohm and the core tail arriving with the bias
 * the tail is a 1:100 nmos mirror of a 31 uA copy of the bias
-xreg vdd 0 vref ireg vtank regulator
+xreg vdd 0 vref ireg vtank 0 regulator
 rbuf vtank 0 600
 cbuf vtank 0 2p
 itailref vdd ntail pwl(0 0 3u 0 3.1u 31u)
@@ -28,27 +28,27 @@ xtaild ntail ntail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 xtailo vtank ntail 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=221 ps=243
 
 * bleeder only, the lightest load
-xregbare vdd 0 vrefbare iregbare vtankbare regulator
+xregbare vdd 0 vrefbare iregbare vtankbare 0 regulator
 
 * early bias, slow ramp: ireg flows as soon as the mirror has headroom during a 1 us ramp
 vddslow vddslow 0 pwl(0 0 1u {vdd})
 ibiasslow pbiasslow 0 20u
 xbiasdslow pbiasslow pbiasslow vddslow vddslow sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiasoslow iregslow pbiasslow vddslow vddslow sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xregslow vddslow 0 vrefslow iregslow vtankslow regulator
+xregslow vddslow 0 vrefslow iregslow vtankslow 0 regulator
 
 * early bias, fast ramp of 200 ns
 vddfast vddfast 0 pwl(0 0 200n {vdd})
 ibiasfast pbiasfast 0 20u
 xbiasdfast pbiasfast pbiasfast vddfast vddfast sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiasofast iregfast pbiasfast vddfast vddfast sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xregfast vddfast 0 vreffast iregfast vtankfast regulator
+xregfast vddfast 0 vreffast iregfast vtankfast 0 regulator
 
 * early bias on both ramps with the macro loads
 * the tail reference is a 31 uA output of the same bias mirror, so the tail arrives together with ireg
 xbiasoslowload iregslowload pbiasslow vddslow vddslow sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtailrefslow ntailslow pbiasslow vddslow vddslow sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-xregslowload vddslow 0 vrefslowload iregslowload vtankslowload regulator
+xregslowload vddslow 0 vrefslowload iregslowload vtankslowload 0 regulator
 rbufslow vtankslowload 0 600
 cbufslow vtankslowload 0 2p
 xtaildslow ntailslow ntailslow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,7 +56,7 @@ xtailoslow vtankslowload ntailslow 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20
 
 xbiasofastload iregfastload pbiasfast vddfast vddfast sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtailreffast ntailfast pbiasfast vddfast vddfast sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-xregfastload vddfast 0 vreffastload iregfastload vtankfastload regulator
+xregfastload vddfast 0 vreffastload iregfastload vtankfastload 0 regulator
 rbuffast vtankfastload 0 600
 cbuffast vtankfastload 0 2p
 xtaildfast ntailfast ntailfast 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,21 +17,21 @@ xbiasoidle iregidle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 a
 xbiasostart iregstart pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * running buffer (2 mS), core tail as a current sink
-xreg vdd 0 vref ireg vtank regulator
+xreg vdd 0 vref ireg vtank 0 regulator
 rbuf vtank 0 500
 cbuf vtank 0 2p
 itail vtank 0 3.1m
 istep vtank 0 pulse(0 100u 1u 10n 10n 4u 1)
 
 * idle buffer at its trip point (10 mS)
-xregidle vdd 0 vrefidle iregidle vtankidle regulator
+xregidle vdd 0 vrefidle iregidle vtankidle 0 regulator
 rbufidle vtankidle 0 100
 cbufidle vtankidle 0 2p
 itailidle vtankidle 0 3.1m
 istepidle vtankidle 0 pulse(0 100u 1u 10n 10n 4u 1)
 
 * buffer starting to switch, 0.4 mA in 10 ns on top of the running load, and back
-xregstart vdd 0 vrefstart iregstart vtankstart regulator
+xregstart vdd 0 vrefstart iregstart vtankstart 0 regulator
 rbufstart vtankstart 0 500
 cbufstart vtankstart 0 2p
 itailstart vtankstart 0 3.1m

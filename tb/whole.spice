@@ -17,6 +17,7 @@ vdivider divider_supply 0 1.2
 
 * logic inputs at vdd level through 1 kohm
 renable enable en 1k
+rpowerdown powerdown pd 1k
 vcode0 code_level0 0 pwl(0 {held*vsupply*(floor(code/1)-2*floor(code/2))} {tramp} {vsupply*(floor(code/1)-2*floor(code/2))})
 vcode1 code_level1 0 pwl(0 {held*vsupply*(floor(code/2)-2*floor(code/4))} {tramp} {vsupply*(floor(code/2)-2*floor(code/4))})
 vcode2 code_level2 0 pwl(0 {held*vsupply*(floor(code/4)-2*floor(code/8))} {tramp} {vsupply*(floor(code/4)-2*floor(code/8))})
@@ -36,5 +37,5 @@ rtrim1 trim_level1 trim1 1k
 rtrim2 trim_level2 trim2 1k
 rtrim3 trim_level3 trim3 1k
 
-xguitank vdd 0 vref en code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 itest outp outn guitank
+xguitank vdd 0 vref en pd code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 itest outp outn guitank
 xdivider divider_supply 0 outp outn divider_input

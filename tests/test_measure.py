@@ -286,3 +286,38 @@ def test_delay_needs_crossings():
     time = np.linspace(0, 20e-9, 401)
     with pytest.raises(measure.MeasurementError):
         measure.delay(time, np.ones_like(time), np.sin(2 * np.pi * 1e9 * time), 1e-9, 19e-9)
+
+
+def rawfile(path, names, data, points=None):
+    points = len(data) if points is None else points
+    variables = "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+    header = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {points}\nVariables:\n{variables}Binary:\n")
+    path.write_bytes(header.encode("ascii") + np.asarray(data, dtype="<f8").tobytes())
+    return path
+
+
+def test_read_vectors_by_position(tmp_path):
+    data = [[0.0, 1.0, -2.0], [1e-9, 3.0, -4.0], [2e-9, 5.0, -6.0]]
+    path = rawfile(tmp_path / "run.raw", ["time", "out", "i(isupply)"], data)
+    columns = measure.read_vectors(path, ["out", "isupply"])
+    assert list(columns["scale"]) == [0.0, 1e-9, 2e-9]
+    assert list(columns["out"]) == [1.0, 3.0, 5.0]
+    assert list(columns["isupply"]) == [-2.0, -4.0, -6.0]
+
+
+def test_read_vectors_count_must_match(tmp_path):
+    path = rawfile(tmp_path / "run.raw", ["time", "out"], [[0.0, 1.0], [1e-9, 2.0]])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_vectors(path, ["out", "isupply"])
+
+
+def test_read_vectors_short_file_fails(tmp_path):
+    path = rawfile(tmp_path / "run.raw", ["time", "out"], [[0.0, 1.0], [1e-9, 2.0]], points=3)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_vectors(path, ["out"])
+
+
+def test_read_vectors_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_vectors(tmp_path / "absent.raw", ["out"])

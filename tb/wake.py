@@ -1,0 +1,92 @@
+"""Power-down current and wake time: supply ramp with pd and en high, pd toggled twice, after reference trim."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from guitank import measure, reference, simulate, whole  # noqa: E402
+
+# first wake, counted from time zero, and the length of the second power-down
+FIRST_WAKE = 2.5e-6
+DOWN = 2.5e-6
+
+# the current is read over the last part of each power-down, once every node has discharged
+READ = 0.5e-6
+
+# coarse run of the same wake with en low, long enough for the slowest corner to become ready
+COARSE_WAKE = 6e-6
+
+# oscillation kept after the core starts, then the kicks that start it
+ON = 150e-9
+KICKS = (3e-9, 20e-9)
+
+# the pd intervals need no fine step, so the step is left to the truncation error within this bound
+WAKE_STEP = 50e-12
+
+
+def main():
+    env = simulate.environment()
+    code = simulate.integer_parameter("code")
+    directory = env["directory"]
+    vsupply = env["vdd"]
+
+    trim, untrimmed = reference.trim_reference(env, directory)
+    print(f"corner {env['corner']}, {vsupply} V, {env['temperature']} C, code {code}, "
+          f"trim {trim} from {untrimmed:.2f} uA", file=sys.stderr)
+
+    # when the macro is ready after a wake, from a coarse run with the core held off
+    sources = [whole.enable_source(vsupply, []), whole.kick_source([]),
+               whole.powerdown_source(vsupply, [FIRST_WAKE], high_at_start=True)]
+    coarse, _ = whole.transient(env, directory, "wake_coarse", vsupply, code, trim, sources,
+                                FIRST_WAKE + COARSE_WAKE, whole.COARSE_STEP, held=0)
+    ready = measure.rising_crossings(coarse["time"], coarse["ready"], FIRST_WAKE, coarse["time"][-1],
+                                     0.5 * vsupply)
+    if ready.size == 0 or coarse["ready"][-1] < 0.9 * vsupply:
+        raise measure.MeasurementError(f"the macro is not ready {COARSE_WAKE * 1e6:.1f} us after pd falls")
+    to_ready = float(ready[-1]) - FIRST_WAKE
+    print(f"coarse run: ready {to_ready * 1e6:.3f} us after pd falls", file=sys.stderr)
+
+    # en high throughout, so only the macro's own ready holds the core off through each wake
+    down = FIRST_WAKE + to_ready + ON
+    second = down + DOWN
+    stop = second + to_ready + ON
+    kicks = [wake + to_ready + delay for wake in (FIRST_WAKE, second) for delay in KICKS]
+    sources = [whole.enable_source(vsupply, [], early=True), whole.kick_source(kicks),
+               whole.powerdown_source(vsupply, [FIRST_WAKE, down, second], high_at_start=True)]
+    waves, _ = whole.transient(env, directory, "wake", vsupply, code, trim, sources, stop, WAKE_STEP, held=0)
+    time = waves["time"]
+
+    currents, references, wakes, leads = [], [], [], []
+    for fall in (FIRST_WAKE, second):
+        currents.append(measure.mean(time, waves["isupply"], fall - READ, fall))
+        references.append(measure.mean(time, waves["ireference"], fall - READ, fall))
+    for wake, end in ((FIRST_WAKE, down), (second, float(time[-1]))):
+        steered = measure.rising_crossings(time, waves["steer"], wake, end, 0.6)
+        readied = measure.rising_crossings(time, waves["ready"], wake, end, 0.5 * vsupply)
+        if steered.size == 0 or readied.size == 0:
+            raise measure.MeasurementError(f"the core is never steered on after the wake at {wake * 1e6:.3f} us")
+        leads.append(float(steered[0] - readied[-1]))
+        wakes.append(whole.swing_time(waves, wake, end))
+    stress, device, terminals = whole.core_stress(waves)
+    name, seconds = simulate.longest_run()
+    print(f"power-down supply current {currents[0] * 1e6:.4f} and {currents[1] * 1e6:.4f} uA, vref "
+          f"{references[0] * 1e6:.4f} and {references[1] * 1e6:.4f} uA; wake {wakes[0] * 1e6:.3f} and "
+          f"{wakes[1] * 1e6:.3f} us; steer after ready by {leads[0] * 1e9:.2f} and {leads[1] * 1e9:.2f} ns; "
+          f"stress on {device} {terminals[0]}-{terminals[1]}; longest run {name}", file=sys.stderr)
+
+    print(f"pd_current_ua = {max(currents) * 1e6:.4f}")
+    print(f"pd_vref_ua = {max(references) * 1e6:.4f}")
+    print(f"wake_us = {max(wakes) * 1e6:.3f}")
+    print(f"steer_after_ready_ns = {min(leads) * 1e9:.2f}")
+    print(f"stress_v = {stress:.4f}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasurementError as error:
+        raise SystemExit(f"wake: {error}")
