@@ -2,7 +2,8 @@
 .subckt guitank vdd vss vref en code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 itest outp outn
 xbias vdd vss trim0 trim1 trim2 trim3 itest ireg itail bias
 xregulator vdd vss vref ireg vtank regulator
-xcore vdd vss vtank vref itail en tail steer drainp drainn vgate core
+xcore vdd vss vtank vref itail en steer precharge ready drainp drainn vgate core
+xmirror vdd vss itail tail precharge ready mirror
 xpair vss vtank vgate tail steer drainp drainn gatep gaten pair
 xbank vss vtank vref gatep gaten code0 code1 code2 code3 code4 bank
 xbuffer vtank vss gatep gaten outp outn buffer
