@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: typical check deps build layout signoff test sweeps plots clean
 
-typical: deps
+typical: deps layout
 	signoff sim signoff/guitank.toml function --corner tt --at code=16
 
 check: deps build layout test signoff
@@ -21,10 +21,12 @@ build/model/guitank.osdi: model/guitank.va
 layout:
 	$(MAKE) -C layout
 
+# the configurations run side by side, because the small ones would otherwise wait for the whole circuit
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-	done; exit $$status
+	$(MAKE) -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

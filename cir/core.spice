@@ -42,8 +42,12 @@ xsteerbufn steer steerb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 xsteerbufp steer steerb vtank vtank sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * window reference, 0.966 of vref
+* its foot opens while the bias is stopped, so vref carries no current in power-down
 xwindowtop vref windowref vss sky130_fd_pr__res_high_po w=0.35 l=4.4
-xwindowbottom windowref vss vss sky130_fd_pr__res_high_po w=0.35 l=122.9
+xwindowbottom windowref windowfoot vss sky130_fd_pr__res_high_po w=0.35 l=122.9
+xwindowfoot windowfoot biasrun vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 ohm against 112 kohm, so the ratio moves by 0.3%
+xbiasrunn biasrun biasoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbiasrunp biasrun biasoff vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * gate bias, 0.966 of vtank, 1.15 V at about 10 uA, for tail headroom at ss_cold
 * the divider and its decaps hang from vtank so that the secondary tap follows the primary tap,

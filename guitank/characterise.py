@@ -58,15 +58,16 @@ end
 
 TAIL = paths.TAIL
 
-BIAS_ANALYSIS = f"""save all {TAIL}
+BIAS_ANALYSIS = f"""save all
 op
-print {TAIL}
+let tail = {TAIL}
+print tail
 alter {{source}} acmag = 1
 ac lin 1 {LOW_HZ:g} {LOW_HZ:g}
-let low = mag(v(xcore.filtered))
+let low = mag(v(xmirror.filtered))
 echo "filtered_low = $&low"
 ac lin 1 {TONE_HZ:g} {TONE_HZ:g}
-let tone = mag(v(xcore.filtered))
+let tone = mag(v(xmirror.filtered))
 echo "filtered_tone = $&tone\""""
 
 
@@ -123,7 +124,7 @@ def tail_from_bias(env, directory, trim, itail):
         settings = {"vdd": env["vdd"], "bias": supply, "vref": env["vref"]}
         analysis = BIAS_ANALYSIS.format(source="vbias")
         output = simulate.run(directory, name, paths.deck(env, name, 0, trim, settings, analysis))
-        currents.append(read(output, TAIL))
+        currents.append(read(output, "tail"))
         if sign > 0:
             ratio = read(output, "filtered_tone") / read(output, "filtered_low")
 

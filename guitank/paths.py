@@ -48,7 +48,8 @@ renable enable en 1k
 {tail_source}
 vitail itail_source itail 0
 
-xcore vdd 0 vtank_core vref itail en tail steer drainp drainn vgate core
+xcore vdd 0 vtank_core vref itail en steer precharge ready drainp drainn vgate core
+xmirror vdd 0 itail tail precharge ready mirror
 xpair 0 vtank_pair vgate tail steer drainp drainn gatep gaten pair
 xbank 0 vtank_bank vref gatep gaten code0 code1 code2 code3 code4 bank
 xbuffer vtank_buffer 0 gatep gaten outp outn buffer
@@ -75,9 +76,10 @@ vtester tester 0 0.9
 rtester tester itest 10
 xregulator_input ireg ireg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"""
 
-TAIL = "@m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]"
+# the tail flows from the primary tap while steered into the pair and from the dummy's drains otherwise
+TAIL = "-(i(vtap) + i(vpair))"
 
-TRANSIENT = """save v(outp) v(outn) v(drainp) v(drainn) v(gatep) v(gaten) i(vitail) {tail} {supplies}
+TRANSIENT = """save v(outp) v(outn) v(drainp) v(drainn) v(gatep) v(gaten) i(vitail) {supplies}
 tran {step} {stop} 0 {step}
 let out = v(outp) - v(outn)
 let drain = v(drainp) - v(drainn)

@@ -26,8 +26,8 @@ CORE_DEVICES = {
     "xpair.xdummyn": ("vtank", "vgate", "xpair.dummy", "0"),
     "xpair.xsteerpair": ("xpair.source", "steer", "tail", "0"),
     "xpair.xsteerdummy": ("xpair.dummy", "xpair.steerb", "tail", "0"),
-    "xcore.xtail": ("tail", "xcore.filtered", "0", "0"),
-    "xcore.xdiode": ("itail", "itail", "0", "0"),
+    "xmirror.xtail": ("tail", "xmirror.filtered", "0", "0"),
+    "xmirror.xdiode": ("itail", "itail", "0", "0"),
 }
 for _bit in range(5):
     CORE_DEVICES[f"xbank.xswitch{_bit}"] = (f"xbank.bitp{_bit}", f"xbank.gate{_bit}", f"xbank.bitn{_bit}", "0")

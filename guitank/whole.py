@@ -24,9 +24,12 @@ KICK_DELAY = 3e-9
 KICK_WIDTH = 40e-12
 KICK = 40e-6
 
+# a fine run takes over from a coarse one this long before an enable
+HANDOVER_LEAD = 30e-9
+
 # settled runs enable shortly after the operating point
 ENABLE = 2e-9
-SETTLED_STOP = 300e-9
+SETTLED_STOP = 200e-9
 
 # function run, counted from the enable that follows the power-up
 FIRST_ON = 300e-9
@@ -37,7 +40,9 @@ BIAS_STARTED_UA = 50.0
 FILTER_MATCH_MV = 1.0
 
 STRESS_NODES = sorted({node for nodes in simulate.CORE_DEVICES.values() for node in nodes if node != "0"})
-TAIL = "@m.xguitank.xcore.xtail.msky130_fd_pr__nfet_01v8[id]"
+# the tail reaches the pair through the two primary halves, while the dummy's share never leaves vtank
+PRIMARY = ("l.xguitank.xtransformer.lprimaryp", "l.xguitank.xtransformer.lprimaryn")
+PAIR_CURRENT = f"i({PRIMARY[1]}) - i({PRIMARY[0]})"
 PASS = "@m.xguitank.xregulator.xpass.msky130_fd_pr__pfet_01v8"
 PROBES = {
     "headroom": (f"{PASS}[vds] {PASS}[vdsat]", f"abs({PASS}[vds]) - abs({PASS}[vdsat])"),
@@ -46,7 +51,7 @@ PROBES = {
 
 OPERATING_CHECKS = {
     "op_itest_ua": "i(vtester) * 1e6",
-    "op_filter_mv": "(v(xguitank.xcore.filtered) - v(xguitank.itail)) * 1e3",
+    "op_filter_mv": "(v(xguitank.xmirror.filtered) - v(xguitank.itail)) * 1e3",
 }
 
 # ports of the top level keep the fixture's names, inner nets carry the instance name
@@ -57,44 +62,97 @@ def vector(node):
     return f"v({node})" if node in TOP_PORTS else f"v(xguitank.{node})"
 
 
-def pwl(name, nodes, points):
+def pwl(name, nodes, points, origin=0.0):
+    """A piecewise-linear source; with an origin, shifted for a run that continues another from there."""
+    if origin:
+        start = float(np.interp(origin, [time for time, _ in points], [value for _, value in points]))
+        points = [(0.0, start)] + [(time - origin, value) for time, value in points if time > origin]
     return f"{name} {nodes} pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def logic_source(name, node, vsupply, edges, high_at_start=False):
+def logic_source(name, node, vsupply, edges, high_at_start=False, origin=0.0):
     """A vdd-level input toggled at each edge; high_at_start holds it high through the supply ramp."""
     points = [(0.0, 0.0), (RAMP, vsupply)] if high_at_start else [(0.0, 0.0)]
     level = vsupply if high_at_start else 0.0
     for edge in edges:
         points += [(edge, level), (edge + EDGE, vsupply - level)]
         level = vsupply - level
-    return pwl(name, f"{node} 0", points)
+    return pwl(name, f"{node} 0", points, origin)
 
 
-def enable_source(vsupply, edges, early=False):
-    return logic_source("venable", "enable", vsupply, edges, early)
+def enable_source(vsupply, edges, early=False, origin=0.0):
+    return logic_source("venable", "enable", vsupply, edges, early, origin)
 
 
-def powerdown_source(vsupply, edges=(), high_at_start=False):
-    return logic_source("vpowerdown", "powerdown", vsupply, edges, high_at_start)
+def powerdown_source(vsupply, edges=(), high_at_start=False, origin=0.0):
+    return logic_source("vpowerdown", "powerdown", vsupply, edges, high_at_start, origin)
 
 
-def kick_source(times):
+def kick_source(times, origin=0.0):
     points = [(0.0, 0.0)]
-    for time in times:
+    for time in sorted(times):
         points += [(time, 0.0), (time + KICK_WIDTH / 2, KICK), (time + KICK_WIDTH, 0.0)]
-    return pwl("ikick", "0 xguitank.drainp", points)
+    return pwl("ikick", "0 xguitank.drainp", points, origin)
+
+
+def state(env, directory, name, vsupply, code, trim_code, sources, stop, step=COARSE_STEP, held=0, keep=None):
+    """Run to stop and keep its last point, for a finer run that continues from there.
+
+    Every vector is stored, so the state holds the inductor currents too, but
+    only from keep (the last few points by default); the stored vectors come
+    back under "vectors".
+    """
+    data = f"{name}.raw"
+    keep = max(stop - 3 * step, 0) if keep is None else keep
+    if not any(source.startswith("vpowerdown ") for source in sources):
+        sources = [*sources, powerdown_source(vsupply)]
+    control = ["set filetype=binary", f"tran {step:.9g} {stop:.9g} {keep:.9g} {step:.9g}", f"write {data} all"]
+    values = {"held": held, "vsupply": vsupply, "code": code, "trim": trim_code, "tramp": RAMP,
+              "ripple": 0.0, "tone": 1e6}
+    deck = simulate.whole_circuit(env["header"], env["netlist"],
+                                  {key: f"{value:.6g}" for key, value in values.items()}, control,
+                                  extra=sources)
+    simulate.run(directory, name, deck)
+    return continuation(directory / data)
+
+
+def continuation(path):
+    """Initial conditions that continue a run from the last point of its rawfile.
+
+    Every circuit node voltage becomes an .ic line and every inductor
+    current an altered ic, for a run with uic, which would otherwise start
+    every inductor at zero current.  ngspice takes no .ic on the body nodes
+    inside the transistor models (their names hold a #), which start at zero
+    and follow their terminals within picoseconds.
+    """
+    names, _, data = measure.read_raw(path)
+    lines, alters = [], []
+    for name, value in zip(names, data[-1]):
+        if "#" in name:
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            lines.append(f".ic {name}={value:.12g}")
+        elif name.startswith("i(l") and name.endswith(")"):
+            alters.append(f"alter @{name[2:-1]}[ic] = {value:.12g}")
+    if not lines:
+        raise measure.MeasurementError(f"{path} holds no node voltage")
+    return {"time": float(data[-1, 0]), "lines": lines, "alters": alters,
+            "vectors": {name: data[:, index] for index, name in enumerate(names)}}
 
 
 def transient(env, directory, name, vsupply, code, trim_code, sources, stop, step=STEP,
-              held=1, probes=(), checks=None, ripple=0.0, tone=1e6):
+              held=1, probes=(), checks=None, ripple=0.0, tone=1e6, initial=None):
     """One whole-circuit transient; returns the waveforms and, with checks, the operating point values.
 
     held = 1 starts every source at its final level from a solved operating
     point; held = 0 ramps the supply from zero, so the only operating point is
-    the unpowered one at time zero.
+    the unpowered one at time zero.  initial, a state from state(), starts
+    the run there instead, with every source at its final level and the
+    time counted from the state's; the sources must be shifted to match.
     """
     checks = checks or {}
+    if initial and (checks or ripple):
+        raise measure.MeasurementError("a continued run solves no operating point and takes no ripple")
     data = f"{name}.raw"
     nodes = " ".join(vector(node) for node in STRESS_NODES)
     saved = " ".join(PROBES[probe][0] for probe in probes)
@@ -103,28 +161,32 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
         control += ["op", *[f"let {key} = {expression}" for key, expression in checks.items()],
                     *[f'echo "{key} = $&{key}"' for key in checks]]
     control += [
-        "save v(outp) v(outn) i(vsupply) i(vreference) v(xguitank.vtank) v(xguitank.xcore.ready) "
-        f"{nodes} {TAIL} {saved}",
-        f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
+        "save v(outp) v(outn) i(vsupply) i(vreference) v(xguitank.vtank) v(xguitank.ready) "
+        f"{nodes} i({PRIMARY[0]}) i({PRIMARY[1]}) {saved}",
+        *(initial["alters"] if initial else []),
+        f"tran {step:.9g} {stop - (initial['time'] if initial else 0.0):.9g} 0 {step:.9g}{' uic' if initial else ''}",
         "let out = v(outp)-v(outn)",
         "let isupply = -i(vsupply)",
         "let ireference = -i(vreference)",
-        f"let tailcurrent = {TAIL}",
+        f"let paircurrent = {PAIR_CURRENT}",
         *[f"let {probe} = {PROBES[probe][1]}" for probe in probes],
-        f"write {data} out isupply ireference v(xguitank.vtank) v(xguitank.xcore.ready) tailcurrent {nodes} "
+        f"write {data} out isupply ireference v(xguitank.vtank) v(xguitank.ready) paircurrent {nodes} "
         f"{' '.join(probes)}",
     ]
     values = {"held": held, "vsupply": vsupply, "code": code, "trim": trim_code, "tramp": RAMP,
               "ripple": ripple, "tone": tone}
     if not any(source.startswith("vpowerdown ") for source in sources):
-        sources = [*sources, powerdown_source(vsupply)]
+        sources = [*sources, powerdown_source(vsupply, origin=initial["time"] if initial else 0.0)]
+    if initial:
+        values["held"] = 1
+        sources = [*sources, *initial["lines"]]
     deck = simulate.whole_circuit(env["header"], env["netlist"],
                                   {key: f"{value:.6g}" for key, value in values.items()}, control,
                                   extra=sources)
     output = simulate.run(directory, name, deck)
-    names = ["out", "isupply", "ireference", "vtank", "ready", "tailcurrent"] + STRESS_NODES + list(probes)
+    names = ["out", "isupply", "ireference", "vtank", "ready", "paircurrent"] + STRESS_NODES + list(probes)
     columns = measure.read_vectors(directory / data, names)
-    columns["time"] = columns.pop("scale")
+    columns["time"] = columns.pop("scale") + (initial["time"] if initial else 0.0)
     return columns, {key: trim.read_value(output, key) for key in checks}
 
 
@@ -169,7 +231,7 @@ def power_up(env, directory, name, vsupply, code, trim_code):
     ready = measure.rising_crossings(time, waves["ready"], 0, time[-1], 0.5 * vsupply)
     if ready.size == 0 or waves["ready"][-1] < 0.9 * vsupply:
         raise measure.MeasurementError(f"{name}: ready is not high at the end of the power-up")
-    return float(time[outside[-1] + 1]), final, float(ready[-1])
+    return float(time[outside[-1] + 1]), final, float(ready[-1]), waves
 
 
 def window(waves, enable, stop):
@@ -222,15 +284,21 @@ def kick_size(waves, kick):
 
 
 def tail_step(waves, enable, start, stop):
-    """Tail current after the enable less before it, and the time it takes to settle within 1%."""
-    time, tail = waves["time"], waves["tailcurrent"]
-    before = measure.mean(time, tail, enable - 20e-9, enable)
-    after = measure.mean(time, tail, start, stop)
+    """Move of the filtered tail gate and of the tail node at an enable, and when the pair's current settles.
+
+    The gate and node moves are the settled level less the level before the
+    enable; the pair's current settles once its cycle means stay within 1% of
+    their final value.
+    """
+    time = waves["time"]
+    moves = [measure.mean(time, waves[node], start, stop) - measure.mean(time, waves[node], enable - 20e-9, enable)
+             for node in ("xmirror.filtered", "tail")]
+    after = measure.mean(time, waves["paircurrent"], start, stop)
     crossings = measure.rising_crossings(time, waves["drainp"] - waves["drainn"], enable, stop)
-    means = measure.cycle_means(time, tail, crossings)
+    means = measure.cycle_means(time, waves["paircurrent"], crossings)
     outside = np.nonzero(np.abs(means - after) > 0.01 * abs(after))[0]
     settle = 0.0 if outside.size == 0 else float(crossings[outside[-1] + 1] - enable)
-    return after - before, settle
+    return moves[0], moves[1], after, settle
 
 
 def supply_step(waves, enable, stop):

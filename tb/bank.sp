@@ -1,6 +1,7 @@
 guitank bank capacitance and tank centring
 .include cir/bank.spice
 .include cir/core.spice
+.include cir/mirror.spice
 .include cir/pair.spice
 .include cir/buffer.spice
 .include cir/transformer.spice

@@ -23,7 +23,7 @@ def main():
           file=sys.stderr)
 
     # enable as soon as vtank has settled and the macro is ready, as a coarse run of the same ramp finds it
-    settle, vtank_final, ready = whole.power_up(env, directory, "function", vsupply, code, trim)
+    settle, vtank_final, ready, ramp = whole.power_up(env, directory, "function", vsupply, code, trim)
     print(f"power-up: ready at {ready * 1e6:.3f} us, vtank within 0.8 mV at {settle * 1e6:.3f} us", file=sys.stderr)
     first = max(settle, ready) + 10e-9
     kicked = (ready if early else first) + whole.KICK_DELAY
@@ -31,15 +31,23 @@ def main():
     second = disable + whole.OFF
     stop = second + whole.SECOND_ON
     edges = [disable, second] if early else [first, disable, second]
-    sources = [whole.enable_source(vsupply, edges, early),
-               whole.kick_source([kicked, second + whole.KICK_DELAY])]
-    waves, _ = whole.transient(env, directory, "function", vsupply, code, trim, sources, stop, held=0)
+
+    # the ramp runs at the coarse step, and the fine step takes over just before the core can start
+    handover = (ready if early else first) - whole.HANDOVER_LEAD
+
+    def sources(origin):
+        return [whole.enable_source(vsupply, edges, early, origin),
+                whole.kick_source([kicked, second + whole.KICK_DELAY], origin)]
+
+    initial = whole.state(env, directory, "function_state", vsupply, code, trim, sources(0.0), handover)
+    waves, _ = whole.transient(env, directory, "function", vsupply, code, trim, sources(handover), stop,
+                               initial=initial)
 
     time = waves["time"]
     stop = float(time[-1])
     if early:
         # the core starts when the macro's own ready steers the tail, so its swing time counts from there
-        first = float(measure.rising_crossings(time, waves["steer"], 0, disable, 0.6)[0])
+        first = float(measure.rising_crossings(time, waves["steer"], time[0], disable, 0.6)[0])
         print(f"en high through the ramp: the tail is steered into the pair at {first * 1e6:.3f} us, "
               f"vtank {float(np.interp(first, time, waves['vtank'])):.4f} V", file=sys.stderr)
     else:
@@ -52,11 +60,11 @@ def main():
     steady = whole.settled_oscillation(waves, first, disable, vsupply, env["vref"], "first enable")
     swing_first = whole.swing_time(waves, first, disable)
     swing_second = whole.swing_time(waves, second, stop)
-    stress, device, terminals = whole.core_stress(waves)
+    stress, device, terminals = max(whole.core_stress(waves), whole.core_stress(ramp))
     ratio, phase = measure.third_harmonic(time, waves["drainp"] - waves["drainn"],
                                           disable - whole.HARMONIC_CYCLES / steady["frequency"] - 1e-9,
                                           steady["frequency"], whole.HARMONIC_CYCLES)
-    step, step_settle = whole.tail_step(waves, first, steady["start"], disable)
+    gate_step, lift, pair_current, pair_settle = whole.tail_step(waves, first, steady["start"], disable)
     # with en high through the ramp, the first start comes while vtank still settles, so only en's own edge counts
     vtank_step = whole.supply_step(waves, second, stop)
     if not early:
@@ -73,8 +81,10 @@ def main():
     print(f"stress_v = {stress:.4f}")
     print(f"h3_ratio = {ratio:.4f}")
     print(f"h3_phase_deg = {phase:.1f}")
-    print(f"tail_step_ua = {step * 1e6:.2f}")
-    print(f"tail_settle_ns = {step_settle * 1e9:.1f}")
+    print(f"tail_gate_step_mv = {gate_step * 1e3:.4f}")
+    print(f"tail_lift_mv = {lift * 1e3:.2f}")
+    print(f"pair_current_ma = {pair_current * 1e3:.4f}")
+    print(f"pair_settle_ns = {pair_settle * 1e9:.1f}")
     print(f"vtank_step_mv = {vtank_step * 1e3:.3f}")
     print(f"vtank_drift_mv = {steady['vtank_drift_mv']:.3f}")
     print(f"amplitude_drift_pct = {steady['amplitude_drift_pct']:.3f}")

@@ -45,7 +45,7 @@ def oscillating(env, directory, name, code, trim, vsupply=None, ripple=0.0, stop
         "gate_swing": measure.swing(time, gate, start, stop),
         "vtank": measure.mean(time, waves["vtank"], start, stop),
         "supply": measure.mean(time, waves["supply"], start, stop),
-        "tail": measure.mean(time, waves["tailcurrent"], start, stop),
+        "tail": measure.mean(time, waves["paircurrent"], start, stop),
         "delay": measure.delay(time, gate, waves["out"], start, stop),
     }
     if ripple:

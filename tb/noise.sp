@@ -1,6 +1,7 @@
 guitank phase noise estimate from .noise and leeson's equation
 .include cir/bank.spice
 .include cir/core.spice
+.include cir/mirror.spice
 .include cir/pair.spice
 .include cir/buffer.spice
 .include cir/transformer.spice
@@ -30,7 +31,8 @@ let q_tank = f0/(f_high - f_low)
 alterparam enable=1
 reset
 op
-let i_tail = @m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+* the tail reaches the pair through the two primary halves
+let i_tail = i(l.xtransformer.lprimaryn) - i(l.xtransformer.lprimaryp)
 let kelvin = v(kelvin)
 let f_start = ac1.f0 - 1e6
 let f_stop = ac1.f0 + 1e6

@@ -2,6 +2,7 @@ regulator loop gain, core off (en=0) or on (en=1)
 
 .include cir/regulator.spice
 .include cir/core.spice
+.include cir/mirror.spice
 .include cir/pair.spice
 .include cir/bank.spice
 .include cir/buffer.spice
@@ -32,7 +33,8 @@ vcodelow codelow 0 0
 venable enable 0 {en*vdd}
 renable enable en 1k
 iitail vdd itail 100u
-xcore vdd 0 vtank vbias itail en tail steer drainp drainn vgate core
+xcore vdd 0 vtank vbias itail en steer precharge ready drainp drainn vgate core
+xmirror vdd 0 itail tail precharge ready mirror
 xpair 0 vtank vgate tail steer drainp drainn gatep gaten pair
 xbank 0 vtank vbias gatep gaten codelow codelow codelow codelow code4 bank
 xbuffer vtank 0 gatep gaten outp outn buffer

@@ -13,7 +13,8 @@ vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 itail 0 itail 100u
 ven en 0 {enable*vdd}
-xcore vdd 0 vtank vref itail en tail steer drainp drainn vgate core
+xcore vdd 0 vtank vref itail en steer precharge ready drainp drainn vgate core
+xmirror vdd 0 itail tail precharge ready mirror
 xpair 0 vtank vgate tail steer drainp drainn gatep gaten pair
 xtankbank 0 vtank vref gatep gaten code0 code1 code2 code3 code4 bank
 xbuffer vtank 0 gatep gaten outp outn buffer

@@ -1,6 +1,7 @@
 guitank open-loop gain at the carrier and at the second impedance peak
 .include cir/bank.spice
 .include cir/core.spice
+.include cir/mirror.spice
 .include cir/pair.spice
 .include cir/buffer.spice
 .include cir/transformer.spice

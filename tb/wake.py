@@ -5,8 +5,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np  # noqa: E402
-
 from guitank import measure, reference, simulate, whole  # noqa: E402
 
 # first wake, counted from time zero, and the length of the second power-down
@@ -15,16 +13,23 @@ DOWN = 2.5e-6
 
 # the current is read over the last part of each power-down, once every node has discharged
 READ = 0.5e-6
+KEEP = READ + 50e-9
 
 # coarse run of the same wake with en low, long enough for the slowest corner to become ready
 COARSE_WAKE = 6e-6
 
-# oscillation kept after the core starts, then the kicks that start it
-ON = 150e-9
+# oscillation kept after the macro is ready, and the kicks that start the core
+ON = 100e-9
 KICKS = (3e-9, 20e-9)
 
-# the pd intervals need no fine step, so the step is left to the truncation error within this bound
-WAKE_STEP = 50e-12
+# the fine run of the first wake goes on past pd rising, to see the core stop
+AFTER = 50e-9
+
+
+def drawn(vectors, start, stop):
+    """Mean currents from the supply and from vref over a window."""
+    return tuple(measure.mean(vectors["time"], -vectors[f"i({source})"], start, stop)
+                 for source in ("vsupply", "vreference"))
 
 
 def main():
@@ -54,31 +59,42 @@ def main():
     second = down + DOWN
     stop = second + to_ready + ON
     kicks = [wake + to_ready + delay for wake in (FIRST_WAKE, second) for delay in KICKS]
-    sources = [whole.enable_source(vsupply, [], early=True), whole.kick_source(kicks),
-               whole.powerdown_source(vsupply, [FIRST_WAKE, down, second], high_at_start=True)]
-    waves, _ = whole.transient(env, directory, "wake", vsupply, code, trim, sources, stop, WAKE_STEP, held=0)
-    time = waves["time"]
 
-    currents, references, wakes, leads = [], [], [], []
-    for fall in (FIRST_WAKE, second):
-        currents.append(measure.mean(time, waves["isupply"], fall - READ, fall))
-        references.append(measure.mean(time, waves["ireference"], fall - READ, fall))
-    for wake, end in ((FIRST_WAKE, down), (second, float(time[-1]))):
-        steered = measure.rising_crossings(time, waves["steer"], wake, end, 0.6)
-        readied = measure.rising_crossings(time, waves["ready"], wake, end, 0.5 * vsupply)
+    def sources(origin):
+        return [whole.enable_source(vsupply, [], True, origin), whole.kick_source(kicks, origin),
+                whole.powerdown_source(vsupply, [FIRST_WAKE, down, second], True, origin)]
+
+    # each wake runs at the fine step from just before the macro is ready, continuing a coarse run of the rest
+    first_state = whole.state(env, directory, "wake_first_state", vsupply, code, trim, sources(0.0),
+                              FIRST_WAKE + to_ready - whole.HANDOVER_LEAD, keep=FIRST_WAKE - KEEP)
+    first, _ = whole.transient(env, directory, "wake_first", vsupply, code, trim, sources(first_state["time"]),
+                               down + AFTER, initial=first_state)
+    second_state = whole.state(env, directory, "wake_second_state", vsupply, code, trim, sources(0.0),
+                               second + to_ready - whole.HANDOVER_LEAD, keep=second - KEEP)
+    last, _ = whole.transient(env, directory, "wake_second", vsupply, code, trim, sources(second_state["time"]),
+                              stop, initial=second_state)
+
+    currents = [drawn(run["vectors"], wake - READ, wake)
+                for run, wake in ((first_state, FIRST_WAKE), (second_state, second))]
+    wakes, leads = [], []
+    for waves, wake, end in ((first, FIRST_WAKE, down), (last, second, float(last["time"][-1]))):
+        time = waves["time"]
+        steered = measure.rising_crossings(time, waves["steer"], time[0], end, 0.6)
+        readied = measure.rising_crossings(time, waves["ready"], time[0], end, 0.5 * vsupply)
         if steered.size == 0 or readied.size == 0:
             raise measure.MeasurementError(f"the core is never steered on after the wake at {wake * 1e6:.3f} us")
         leads.append(float(steered[0] - readied[-1]))
-        wakes.append(whole.swing_time(waves, wake, end))
-    stress, device, terminals = whole.core_stress(waves)
+        # the core is off before the fine run starts, so the swing time counts on from there
+        wakes.append(float(time[0]) - wake + whole.swing_time(waves, float(time[0]), end))
+    stress, device, terminals = max(whole.core_stress(first), whole.core_stress(last), whole.core_stress(coarse))
     name, seconds = simulate.longest_run()
-    print(f"power-down supply current {currents[0] * 1e6:.4f} and {currents[1] * 1e6:.4f} uA, vref "
-          f"{references[0] * 1e6:.4f} and {references[1] * 1e6:.4f} uA; wake {wakes[0] * 1e6:.3f} and "
+    print(f"power-down supply current {currents[0][0] * 1e6:.4f} and {currents[1][0] * 1e6:.4f} uA, vref "
+          f"{currents[0][1] * 1e6:.4f} and {currents[1][1] * 1e6:.4f} uA; wake {wakes[0] * 1e6:.3f} and "
           f"{wakes[1] * 1e6:.3f} us; steer after ready by {leads[0] * 1e9:.2f} and {leads[1] * 1e9:.2f} ns; "
           f"stress on {device} {terminals[0]}-{terminals[1]}; longest run {name}", file=sys.stderr)
 
-    print(f"pd_current_ua = {max(currents) * 1e6:.4f}")
-    print(f"pd_vref_ua = {max(references) * 1e6:.4f}")
+    print(f"pd_current_ua = {max(current for current, _ in currents) * 1e6:.4f}")
+    print(f"pd_vref_ua = {max(vref_current for _, vref_current in currents) * 1e6:.4f}")
     print(f"wake_us = {max(wakes) * 1e6:.3f}")
     print(f"steer_after_ready_ns = {min(leads) * 1e9:.2f}")
     print(f"stress_v = {stress:.4f}")
