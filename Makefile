@@ -31,8 +31,9 @@ signoff-%:
 test:
 	$(PYTHON) -m pytest -q tests
 
-sweeps: deps
-	$(PYTHON) tb/sweeps.py
+# SWEEP names sections to run again, such as pushing_curve, and keeps the rest as recorded
+sweeps: deps layout
+	$(PYTHON) tb/sweeps.py $(SWEEP)
 
 plots: deps layout
 	$(PYTHON) doc/plots.py

@@ -27,7 +27,6 @@ DPI = 100
 
 TABLE = re.compile(r"^model frequency by code \(MHz\): (.*)$", re.MULTILINE)
 TRANSISTOR = re.compile(r"^(code (\d+)|check code): ([0-9.]+) MHz", re.MULTILINE)
-PUSHED = re.compile(r"^corner \w+, \S+ C, ([0-9.]+) V, code \d+, trim \d+: ([0-9.]+) MHz", re.MULTILINE)
 REFERENCE = re.compile(r"\* - (\w+)\n\s+- temp (\S+) vdd (\S+)\n\s+- \d+\n\s+- (\S+)")
 
 
@@ -87,27 +86,35 @@ def reference_over_temperature():
 
 
 def pushing():
+    text = read(DOC / "sweeps.rst")
+    title = "Pushing against the supply"
+    if title not in text:
+        raise SystemExit("doc/sweeps.rst holds no pushing curve: run make sweeps SWEEP=pushing_curve")
+    section = text.split(title, 1)[1].split("\n\n\n", 1)[0]
+    rows = re.findall(r"\* - (\w+)\n\s+- code (\d+)\S* points \S+\n((?:\s+- \S+\n){6})", section)
+    if len(rows) != len(CORNERS) * len(CODES):
+        raise SystemExit(f"the pushing curve holds {len(rows)} rows, expected {len(CORNERS) * len(CODES)}")
+    supplies = [1.62, 1.71, 1.80, 1.89, 1.98]
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        for code, marker in zip(CODES, "os^"):
-            points = sorted((float(supply), float(frequency)) for supply, frequency
-                            in PUSHED.findall(read(RUNS / "pushing" / f"{corner}_code_{code}" / "command.log")))
-            if len(points) != 2:
-                raise SystemExit(f"the pushing log of {corner}, code {code} holds {len(points)} runs")
-            supplies, frequencies = zip(*points)
-            shift = [1e3 * (value - frequencies[0]) for value in frequencies]
-            axes.plot(supplies, shift, marker=marker, color=COLORS[corner], label=f"{corner}, code {code}")
+    markers = dict(zip(CODES, "os^"))
+    for corner, code, cells in rows:
+        shifts = [float(cell) for cell in re.findall(r"- (\S+)", cells)][:len(supplies)]
+        axes.plot(supplies, shifts, marker=markers[int(code)], markersize=4, color=COLORS[corner])
+    corners = [plt.Line2D([], [], color=COLORS[corner], label=corner) for corner in CORNERS]
+    codes = [plt.Line2D([], [], color="0.3", marker=markers[code], linestyle="", label=f"code {code}")
+             for code in CODES]
+    axes.add_artist(axes.legend(handles=corners, fontsize=8, loc="upper left"))
+    axes.legend(handles=codes, fontsize=8, loc="lower left")
     axes.set_xlabel("vdd (V)")
-    axes.set_ylabel("frequency change (kHz)")
-    axes.set_title("Pushing, settled runs (extracted pair and bank)", fontsize=10)
-    axes.legend(fontsize=6, ncol=3)
+    axes.set_ylabel("frequency change from 1.62 V (kHz)")
+    axes.set_title("Pushing, settled runs (extracted cells)", fontsize=10)
     save(figure, "pushing.png")
 
 
 def waveforms():
     folder = RUNS / "function" / "tt_code_16"
-    names = ["out", "isupply", "ireference", "vtank", "ready", "tailcurrent"] + whole.STRESS_NODES
-    waves = measure.read_columns(folder / "function.txt", names)
+    names = ["out", "isupply", "ireference", "vtank", "ready", "paircurrent"] + whole.STRESS_NODES
+    waves = measure.read_vectors(folder / "function.raw", names)
     time = waves["scale"]
     drain = waves["drainp"] - waves["drainn"]
     begins, swings = measure.cycle_swings(time, drain, 0, time[-1])
@@ -130,7 +137,7 @@ def layouts():
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise SystemExit("PYTHON_EXE (a Python with the klayout module) is not set")
-    for cell in ("pair", "bank"):
+    for cell in ("pair", "bank", "mirror", "buffer"):
         subprocess.run([python, "layout/plot.py", f"build/layout/{cell}.gds", f"doc/{cell}.png"], cwd=ROOT,
                        check=True)
 

@@ -7,20 +7,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from guitank import measure, reference, simulate, whole  # noqa: E402
 
-SUPPLIES = (1.62, 1.98)
+LOW, HIGH = 1.62, 1.98
 
 
 def main():
     env = simulate.environment()
     code = simulate.integer_parameter("code")
+    # the rows read both ends only, while the recorded curve sweeps more points between them
+    points = simulate.integer_parameter("points", default=2)
+    if points < 2:
+        raise simulate.SimulationError(f"pushing needs at least two supplies, not {points}")
+    supplies = [round(LOW + (HIGH - LOW) * index / (points - 1), 4) for index in range(points)]
     directory = env["directory"]
 
     trim, _ = reference.trim_reference(env, directory)
 
     results = {}
-    for vsupply in SUPPLIES:
-        name = f"pushing_{vsupply:.2f}".replace(".", "p")
-        probes = ("headroom",) if vsupply == SUPPLIES[0] else ()
+    for vsupply in supplies:
+        name = f"pushing_{vsupply:.3f}".replace(".", "p")
+        probes = ("headroom",) if vsupply == LOW else ()
         waves = whole.settled(env, directory, name, vsupply, code, trim, probes=probes)
         steady = whole.settled_oscillation(waves, whole.ENABLE, whole.SETTLED_STOP, vsupply, env["vref"], name)
         results[vsupply] = steady
@@ -30,11 +35,14 @@ def main():
         print(f"corner {env['corner']}, {env['temperature']} C, {vsupply} V, code {code}, trim {trim}: "
               f"{steady['frequency'] / 1e6:.4f} MHz, vtank {steady['vtank']:.5f} V", file=sys.stderr)
 
-    low, high = (results[vsupply] for vsupply in SUPPLIES)
+    low, high = results[LOW], results[HIGH]
     delta = abs(high["frequency"] - low["frequency"])
     name, seconds = simulate.longest_run()
-    print(f"pass device vsd - vdsat at {SUPPLIES[0]} V, least while oscillating: {headroom * 1e3:.1f} mV; "
+    print(f"pass device vsd - vdsat at {LOW} V, least while oscillating: {headroom * 1e3:.1f} mV; "
           f"longest run {name}", file=sys.stderr)
+    if points > 2:
+        for vsupply in supplies:
+            print(f"shift_{vsupply * 1e3:.0f}mv_khz = {(results[vsupply]['frequency'] - low['frequency']) / 1e3:.3f}")
 
     print(f"delta_f_mhz = {delta / 1e6:.4f}")
     print(f"delta_vtank_mv = {(high['vtank'] - low['vtank']) * 1e3:.3f}")

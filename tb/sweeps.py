@@ -20,7 +20,19 @@ JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
 # 2.65 is the least ratio that k = 0.75 allows
 PRIMARY_SIDES = [("cp_33p8", 33.8), ("cp_25p3", 25.3), ("cp_20p2", 20.2)]
 
+PUSHING_MV = (1620, 1710, 1800, 1890, 1980)
+
 SWEEPS = [
+    {
+        "key": "pushing_curve",
+        "bench": "pushing", "at": ["code=0,16,31", f"points={len(PUSHING_MV)}"], "log": "command.log", "cores": 3,
+        "title": "Pushing against the supply",
+        "text": "The pushing bench at five supplies from 1.62 to 1.98 V, each a settled run from its operating "
+                "point after the reference trim, as the frequency change from 1.62 V (transient, extracted "
+                "mirror, pair, bank and buffer).",
+        "columns": [(f"shift_{mv}mv_khz", f"{mv / 1000:.2f} V (kHz)", 1) for mv in PUSHING_MV]
+        + [("delta_f_mhz", "pushing (MHz)", 1)],
+    },
     {
         "bench": "third_harmonic", "at": "code=0,16,31", "log": "run.log", "schematic": True,
         "title": "Open-loop gain at the carrier and at the second peak",
@@ -175,8 +187,9 @@ def run(item, corner, label=None, core=None):
     out = BUILD / name
     command = ["signoff", "sim", CONFIG, item["bench"], "--corner", corner, "--samples", "0",
                "--out", str(out), "-j", str(item.get("cores", 1))]
-    if item.get("at"):
-        command += ["--at", item["at"]]
+    at = item.get("at") or []
+    for setting in [at] if isinstance(at, str) else at:
+        command += ["--at", setting]
     if item.get("schematic"):
         command.append("--schematic")
     if core:
@@ -224,14 +237,41 @@ def table(item, rows):
     return "\n".join(lines) + "\n"
 
 
+def heading(title):
+    return f"{title}\n{'-' * len(title)}\n"
+
+
+def replace_sections(text, sections):
+    """The recorded file with the named sections written anew in place, or added at its end."""
+    for title, section in sections.items():
+        start = text.find(heading(title))
+        if start < 0:
+            text = text.rstrip("\n") + "\n\n" + section
+            continue
+        later = [text.find(heading(item["title"]), start + 1) for item in SWEEPS]
+        end = min([index for index in later if index > start], default=len(text))
+        text = text[:start] + section + ("\n" if end < len(text) else "") + text[end:]
+    return text
+
+
 def main():
-    parts = ["Sweeps", "======", "",
-             "This file is written by tb/sweeps.py (``make sweeps``) from runs of signoff sim on the "
-             "configuration tb/sweeps.toml, outside CI.", ""]
-    for item in SWEEPS:
-        parts.append(table(item, sweep(item)))
+    keys = sys.argv[1:]
+    unknown = [key for key in keys if key not in {item.get("key") for item in SWEEPS}]
+    if unknown:
+        raise SystemExit(f"no sweep named {', '.join(unknown)}")
+    chosen = [item for item in SWEEPS if not keys or item.get("key") in keys]
+    sections = {}
+    for item in chosen:
+        sections[item["title"]] = table(item, sweep(item))
         print(f"swept {item['title']}", file=sys.stderr)
-    (ROOT / "doc/sweeps.rst").write_text("\n".join(parts))
+    path = ROOT / "doc/sweeps.rst"
+    if keys:
+        text = replace_sections(path.read_text(), sections)
+    else:
+        text = "\n".join(["Sweeps", "======", "",
+                          "This file is written by tb/sweeps.py (``make sweeps``) from runs of signoff sim on the "
+                          "configuration tb/sweeps.toml, outside CI.", "", *sections.values()])
+    path.write_text(text)
     print("wrote doc/sweeps.rst", file=sys.stderr)
 
 

@@ -32,6 +32,14 @@ def drawn(vectors, start, stop):
                  for source in ("vsupply", "vreference"))
 
 
+def max_between(vectors, name, start, stop):
+    time, values = vectors["time"], vectors[name]
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise measure.MeasurementError(f"no samples of {name} from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    return float(values[inside].max())
+
+
 def main():
     env = simulate.environment()
     code = simulate.integer_parameter("code")
@@ -76,27 +84,27 @@ def main():
 
     currents = [drawn(run["vectors"], wake - READ, wake)
                 for run, wake in ((first_state, FIRST_WAKE), (second_state, second))]
-    wakes, leads = [], []
+    # the coarse runs hold the whole wake up to the fine run, where steer must stay at vss with en high
+    held = [max_between(run["vectors"], "v(xguitank.steer)", wake, run["time"])
+            for run, wake in ((first_state, FIRST_WAKE), (second_state, second))]
+    wakes = []
     for waves, wake, end in ((first, FIRST_WAKE, down), (last, second, float(last["time"][-1]))):
         time = waves["time"]
-        steered = measure.rising_crossings(time, waves["steer"], time[0], end, 0.6)
-        readied = measure.rising_crossings(time, waves["ready"], time[0], end, 0.5 * vsupply)
-        if steered.size == 0 or readied.size == 0:
+        if measure.rising_crossings(time, waves["steer"], time[0], end, 0.6).size == 0:
             raise measure.MeasurementError(f"the core is never steered on after the wake at {wake * 1e6:.3f} us")
-        leads.append(float(steered[0] - readied[-1]))
         # the core is off before the fine run starts, so the swing time counts on from there
         wakes.append(float(time[0]) - wake + whole.swing_time(waves, float(time[0]), end))
     stress, device, terminals = max(whole.core_stress(first), whole.core_stress(last), whole.core_stress(coarse))
     name, seconds = simulate.longest_run()
     print(f"power-down supply current {currents[0][0] * 1e6:.4f} and {currents[1][0] * 1e6:.4f} uA, vref "
           f"{currents[0][1] * 1e6:.4f} and {currents[1][1] * 1e6:.4f} uA; wake {wakes[0] * 1e6:.3f} and "
-          f"{wakes[1] * 1e6:.3f} us; steer after ready by {leads[0] * 1e9:.2f} and {leads[1] * 1e9:.2f} ns; "
+          f"{wakes[1] * 1e6:.3f} us; steer at most {held[0] * 1e3:.2f} and {held[1] * 1e3:.2f} mV before ready; "
           f"stress on {device} {terminals[0]}-{terminals[1]}; longest run {name}", file=sys.stderr)
 
     print(f"pd_current_ua = {max(current for current, _ in currents) * 1e6:.4f}")
     print(f"pd_vref_ua = {max(vref_current for _, vref_current in currents) * 1e6:.4f}")
     print(f"wake_us = {max(wakes) * 1e6:.3f}")
-    print(f"steer_after_ready_ns = {min(leads) * 1e9:.2f}")
+    print(f"steer_held_mv = {max(held) * 1e3:.3f}")
     print(f"stress_v = {stress:.4f}")
     print(f"cpu_s = {seconds:.1f}")
 
