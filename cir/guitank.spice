@@ -8,5 +8,5 @@ xpair vss vtank vgate tail steer drainp drainn gatep gaten pair
 xbank vss vtank vref gatep gaten code0 code1 code2 code3 code4 bank
 xbuffer vtank vss gatep gaten outp outn buffer
 xtransformer drainp drainn vtank gatep gaten vgate transformer
-xwires vss drainp drainn gatep gaten vtank outp outn wires
+xwires vss drainp drainn gatep gaten vtank wires
 .ends guitank

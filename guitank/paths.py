@@ -54,7 +54,7 @@ xpair 0 vtank_pair vgate tail steer drainp drainn gatep gaten pair
 xbank 0 vtank_bank vref gatep gaten code0 code1 code2 code3 code4 bank
 xbuffer vtank_buffer 0 gatep gaten outp outn buffer
 xtransformer drainp drainn vtank_tap gatep gaten vgate transformer
-xwires 0 drainp drainn gatep gaten vtank_tap outp outn wires
+xwires 0 drainp drainn gatep gaten vtank_tap wires
 xdivider divider_supply 0 outp outn divider_input
 
 * kick of about 0.7 mV on one drain

@@ -39,7 +39,7 @@ xpair 0 vtank vgate tail steer drainp drainn gatep gaten pair
 xbank 0 vtank vbias gatep gaten codelow codelow codelow codelow code4 bank
 xbuffer vtank 0 gatep gaten outp outn buffer
 xtransformer drainp drainn vtank gatep gaten vgate transformer
-xwires 0 drainp drainn gatep gaten vtank outp outn wires
+xwires 0 drainp drainn gatep gaten vtank wires
 vdivider divider_supply 0 1.2
 xdivider divider_supply 0 outp outn divider_input
 

@@ -19,7 +19,7 @@ xpair 0 vtank vgate tail steer drainp drainn gatep gaten pair
 xtankbank 0 vtank vref gatep gaten code0 code1 code2 code3 code4 bank
 xbuffer vtank 0 gatep gaten outp outn buffer
 xtransformer drainp drainn vtank gatep gaten vgate transformer
-xwires 0 drainp drainn gatep gaten vtank outp outn wires
+xwires 0 drainp drainn gatep gaten vtank wires
 vdivider divider_supply 0 1.2
 xdivider divider_supply 0 outp outn divider_input
 
