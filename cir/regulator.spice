@@ -2,7 +2,7 @@
 
 .subckt regulator vdd vss vref ireg vtank
 
-* the loop crosses over on the 1.54 nF rail, so crossover and margin do not depend on the load conductance
+* the loop crosses over on the 1.69 nF rail, so crossover and margin do not depend on the load conductance
 * gm1 times rz sets the output impedance up to crossover, which holds the buffer's start-up step within 5 mV
 
 * bias from ireg
@@ -45,126 +45,130 @@ xpass vtank gate vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=80 ad=116 as=11
 
 * rail capacitor and bleeder
 * every unit is its own instance so that layout can spread them around the macro
-xrail0 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail1 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail2 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail3 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail4 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail5 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail6 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail7 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail8 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail9 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail10 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail11 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail12 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail13 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail14 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail15 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail16 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail17 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail18 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail19 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail20 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail21 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail22 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail23 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail24 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail25 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail26 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail27 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail28 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail29 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail30 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail31 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail32 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail33 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail34 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail35 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail36 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail37 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail38 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail39 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail40 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail41 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail42 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail43 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail44 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail45 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail46 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail47 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail48 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail49 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail50 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail51 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail52 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail53 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail54 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail55 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail56 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail57 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail58 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail59 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail60 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail61 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail62 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail63 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail64 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail65 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail66 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail67 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail68 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail69 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail70 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail71 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail72 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail73 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail74 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail75 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail76 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail77 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail78 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail79 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail80 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail81 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail82 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail83 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail84 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail85 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail86 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail87 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail88 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail89 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail90 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail91 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail92 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail93 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail94 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail95 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail96 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail97 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail98 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail99 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail100 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail101 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail102 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail103 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail104 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail105 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail106 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail107 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail108 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail109 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail110 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail111 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail112 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail113 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail114 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail115 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail116 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail117 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail118 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
-xrail119 vtank vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF unit
+* a tile stacks cap_mim_m3_2 (met4 to met5) over cap_mim_m3_1 (met3 to met4) over an lvt gate, 64.8 um x 62.6 um
+* at tt and 1.2 V the gate gives 27.7 pF and each mim 7.2 pF, 42.2 pF in 4056 um2 (10.4 fF/um2)
+* 40 tiles hold 1.69 nF in 0.162 mm2, where cap_mim_m3_1 alone would take 0.84 mm2
+* the gate does not follow the mim corner, so the count is set at ss_cold with res and cap high, where the gain margin is least
+xrailgate0 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower0 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper0 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate1 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower1 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper1 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate2 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower2 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper2 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate3 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower3 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper3 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate4 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower4 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper4 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate5 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower5 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper5 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate6 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower6 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper6 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate7 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower7 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper7 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate8 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower8 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper8 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate9 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower9 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper9 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate10 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower10 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper10 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate11 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower11 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper11 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate12 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower12 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper12 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate13 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower13 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper13 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate14 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower14 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper14 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate15 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower15 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper15 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate16 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower16 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper16 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate17 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower17 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper17 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate18 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower18 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper18 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate19 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower19 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper19 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate20 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower20 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper20 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate21 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower21 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper21 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate22 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower22 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper22 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate23 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower23 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper23 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate24 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower24 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper24 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate25 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower25 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper25 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate26 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower26 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper26 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate27 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower27 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper27 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate28 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower28 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper28 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate29 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower29 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper29 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate30 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower30 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper30 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate31 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower31 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper31 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate32 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower32 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper32 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate33 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower33 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper33 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate34 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower34 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper34 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate35 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower35 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper35 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate36 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower36 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper36 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate37 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower37 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper37 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate38 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower38 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper38 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
+xrailgate39 vss vtank vss vss sky130_fd_pr__nfet_01v8_lvt w=786.5 l=4.56 nf=13 ad=122.815 as=122.815 pd=851.06 ps=851.06 $ 13 fingers of 60.5 um fill the tile, l short for the channel rc
+xraillower39 vtank vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, top plate on met4
+xrailupper39 vss vtank sky130_fd_pr__cap_mim_m3_2 w=60 l=60 $ 7.2 pF, shares met4 with the lower plate
 xbleed vtank vss vss sky130_fd_pr__res_high_po_1p41 l=50 $ about 11.8 kohm, 100 uA with no other load
 
 * pass gate held at vdd until ireg flows
