@@ -40,6 +40,7 @@ xsteernandp1 steerb en vtank vtank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad
 xsteernandp2 steerb ready vtank vtank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsteerbufn steer steerb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 200 um steering gate in well under 1 ns
 xsteerbufp steer steerb vtank vtank sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsteerhold steer precharge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds steer at vss until ready, while vtank is still too low for the nand and buffer to drive it
 
 * window reference, 0.966 of vref
 * its foot opens while the bias is stopped, so vref carries no current in power-down

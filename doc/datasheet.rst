@@ -33,6 +33,10 @@ Ports
      - input
      - vdd logic
      - core enable, qualified inside by the macro's ready signal
+   * - pd
+     - input
+     - vdd logic
+     - power-down, high stops the bias, the regulator and the tail
    * - code[4:0]
      - input
      - vdd logic
@@ -72,6 +76,53 @@ Operating conditions
 The macro is characterised at three corners: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C,
 resistors and capacitors low).
+
+Operating modes
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - pd
+     - en
+     - Bias and regulator
+     - Core
+     - Supply current
+   * - power-down
+     - high
+     - either
+     - stopped, vtank pulled to vss
+     - off
+     - @@PD_TT@@ at tt, at most @@PD_MAX@@ (@@PD_WHERE@@)
+   * - standby
+     - low
+     - low
+     - running, vtank at 1.2 V
+     - tail in the dummy, no oscillation
+     - as running
+   * - running
+     - low
+     - high
+     - running, vtank at 1.2 V
+     - oscillating once ready
+     - @@RUN_MA@@ at tt
+
+With pd high every mirror gate of the bias is taken to its rail and its
+outputs are clamped low, so the regulator's pass gate is held at vdd and
+its reference at vss, an NMOS empties vtank, and the window divider from
+vref opens its foot. vref then draws @@PD_VREF@@ at most. The currents are from the wake bench,
+averaged over the last 0.5 us of each of its two power-downs.
+
+When pd falls, the macro wakes by itself: the bias starts, the regulator's
+soft start brings vtank up, and the ready signal rises 200 ns after vtank
+enters its window. en may stay high through power-down and wake, because
+the tail is steered into the pair only after ready (the pair's steering
+gate stays below @@STEER@@ until then). pd falling to 400 mVpp at the
+divider input takes at most @@WAKE@@ (@@WAKE_WHERE@@, code 31), the same for
+the first wake after the supply ramp and for a wake after running. Since
+the enable only steers the tail, standby draws the running current, and pd
+is the way to save power.
 
 Characteristics
 ---------------

@@ -83,6 +83,12 @@ Largest step at the band centre
    read 15.0 MHz against 14 MHz. Code 16 now oscillates about 15 MHz below
    2.44 GHz at tt, so the bracket falls two codes higher.
 
+Power-down current into vref
+   The first power-down run at tt drew 3 nA from vdd but 9.3 uA from vref,
+   through the divider that sets the vtank window. Its foot is now an NMOS
+   switch that opens while the bias is stopped, and vref draws 0.6 nA in
+   power-down (wake bench at tt).
+
 Bias
 ----
 
@@ -192,6 +198,28 @@ Regulator ringing with the core running
    and its output impedance of a few ohms holds the step to a few
    millivolts.
 
+Precharge slowed by the power-down switch
+   The first power-down cut the reference follower's drain from vdd with a
+   standard PMOS gated by pd. regulator_startup at ss_cold then settled in
+   1.971 us instead of 1.839 us, in the case with a slow supply ramp and an
+   early bias, because that PMOS conducts only once vdd passes its
+   threshold, which delays the precharge. A wider standard device still read
+   1.935 us. The switch is now an lvt PMOS of 8/0.35 um, and the case reads
+   1.841 us (signoff sim at ss_cold).
+
+Rail area
+   120 units of 80 um cap_mim_m3_1 made the 1.54 nF rail, about 0.77 mm2.
+   Each tile now stacks cap_mim_m3_2 over cap_mim_m3_1 over an lvt gate
+   capacitor (10.4 fF/um2 against 2.0). The gate does not follow the MIM's
+   capacitor corner, so 37 tiles (1.56 nF at tt) left the ss_cold gain
+   margin at 10.29 dB and the high-passive crossing at 11.57 dB. 40 tiles
+   keep the ss_cold rail at 1.76 nF, above the old 1.72 nF, and the margin
+   at 10.97 dB, in 0.162 mm2 (4.7 times less than the old plates, 5.0 times
+   against the old units at their own array pitch in Magic). At the
+   low-passive crossing the rail is 19% larger than before, so vtank
+   recovers more slowly after a disable and the enable step read there rose
+   from 4.66 to 4.82 mV (signoff sim of signoff/crossings.toml, code 0).
+
 Enable step at the low-passive crossing
    At ss and -40 C with low resistors and capacitors, vtank moved 5.86 mV at
    the enable of code 0, against the plan's 5 mV (the three corners read at
@@ -228,6 +256,17 @@ Output level shift with a small second-stage PMOS
    ss_cold with 0.3 V inputs the output stopped crossing mid-rail at
    2.8 GHz. Both stages keep the same 1:4 ratio so that they trip at one
    level.
+
+Extracted buffer short of swing at ss_cold
+   The first drawn buffer gave 347 mVpp in buffer_cell at ss_cold, against
+   400, with the secondary at its smallest running swing (0.248 V a side).
+   Extraction costs about 40 mVpp for each fF on the first-stage outputs and
+   25 mVpp for each fF on the outputs. The routes were shortened, the drain
+   metal trimmed to the vias and the PMOS split into two fingers on a shared
+   drain, and the cell now gives 410 mVpp there. In the whole circuit at
+   ss_cold and code 31 the swing at the divider input is 558.7 mVpp (signoff
+   sim, every drawn cell extracted), because the running secondary there
+   swings more than the cell bench assumes.
 
 Layout
 ------
@@ -312,3 +351,20 @@ Frequency window open too early
    and eight mismatch samples spread from 0.09 to 1.77 MHz. Every window
    now opens only once vtank is within 1 mV and the drain amplitude within
    1% of their final values, and the benches print both drifts over it.
+
+Continued runs diverged with held nodes
+   The fine whole-circuit runs continue a coarse one from just before the
+   enable. Handing every node voltage over as .ic and letting ngspice solve
+   an operating point with them held stopped the transient at 1e-15 s with
+   a timestep too small on a transistor's internal body node. With uic, and
+   every node voltage and inductor current of the coarse run's last point
+   handed over, a continued run at tt followed the coarse run within 10 uV of
+   vtank over 50 ns (a run outside CI). The function bench still checks vtank
+   within 1 mV of its settled level at the enable.
+
+Wake check read the edges' thresholds
+   The first wake bench compared the steering gate's rising edge (0.6 V, on
+   vtank) with ready's (half of vdd) and read -0.03 ns at ff_hot, which
+   measured the two thresholds rather than whether the core was held off.
+   It now reads the highest steering gate voltage from pd falling until the
+   fine run takes over, just before ready rises.

@@ -109,7 +109,9 @@ def make(targets, log, extra=None):
         path = WORK / folder
         path.mkdir(mode=0o700, exist_ok=True)
         private[name] = str(path)
-    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", **private, **(extra or {}))
+    # the flow's own makefile fails under a parallel make's job server, so the caller's make settings stay out
+    inherited = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment = dict(inherited, PYTHONDONTWRITEBYTECODE="1", **private, **(extra or {}))
     command = ["make", f"--file={flow_home}/Makefile", f"FLOW_HOME={flow_home}",
                f"DESIGN_CONFIG={HERE / 'config.mk'}", f"WORK_HOME={WORK}",
                f"NUM_CORES={CORES}", *targets]

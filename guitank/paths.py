@@ -25,7 +25,7 @@ DECK = """guitank supply paths
 .include transformer.spice
 .include wires.spice
 .include divider.spice
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 * bench supplies
 vdd vdd 0 {vdd}

@@ -32,7 +32,7 @@ CORE_DEVICES = {
 for _bit in range(5):
     CORE_DEVICES[f"xbank.xswitch{_bit}"] = (f"xbank.bitp{_bit}", f"xbank.gate{_bit}", f"xbank.bitn{_bit}", "0")
 
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation(s)? aborted|timestep too small|singular matrix",
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation(\(s\)|s)? aborted|timestep too small|singular matrix",
                      re.IGNORECASE | re.MULTILINE)
 
 
@@ -94,9 +94,12 @@ def run(directory, name, text):
     return output
 
 
-def whole_circuit(header, netlist, parameters, control, extra=()):
+def whole_circuit(header, netlist, parameters, control, extra=(), klu=True):
     """Deck of the whole circuit in its fixture, with .param lines and a control block."""
     lines = ["guitank whole circuit", f".include {header}", f".include {netlist}"]
+    # klu is about a quarter faster, but takes no .ic on a node whose matrix entry it did not make
+    if klu:
+        lines.append(".option klu")
     lines += [f".include {ROOT / path}" for path in TOP_LEVEL]
     lines += [f".param {key}={value}" for key, value in parameters.items()]
     lines += list(extra)

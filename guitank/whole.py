@@ -32,9 +32,9 @@ ENABLE = 2e-9
 SETTLED_STOP = 200e-9
 
 # function run, counted from the enable that follows the power-up
-FIRST_ON = 300e-9
+FIRST_ON = 250e-9
 OFF = 30e-9
-SECOND_ON = 150e-9
+SECOND_ON = 120e-9
 
 BIAS_STARTED_UA = 50.0
 FILTER_MATCH_MV = 1.0
@@ -182,7 +182,7 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
         sources = [*sources, *initial["lines"]]
     deck = simulate.whole_circuit(env["header"], env["netlist"],
                                   {key: f"{value:.6g}" for key, value in values.items()}, control,
-                                  extra=sources)
+                                  extra=sources, klu=not initial)
     output = simulate.run(directory, name, deck)
     names = ["out", "isupply", "ireference", "vtank", "ready", "paircurrent"] + STRESS_NODES + list(probes)
     columns = measure.read_vectors(directory / data, names)

@@ -11,7 +11,7 @@ from guitank import measure, reference, simulate, whole  # noqa: E402
 
 LOAD = 100e-6
 START = 200e-9
-STOP = 800e-9
+STOP = 600e-9
 STEP = 20e-12
 
 

@@ -321,3 +321,4 @@ def test_read_vectors_short_file_fails(tmp_path):
 def test_read_vectors_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.read_vectors(tmp_path / "absent.raw", ["out"])
+

@@ -11,7 +11,8 @@ reference current is trimmed in production from one measurement at 27 C. The
 enable steers the tail current between the cross-coupled pair and a dummy
 copy of it, so the regulator's load barely moves when the core starts, and
 the macro holds the core off with its own ready signal until the bias runs
-and vtank is in its window.
+and vtank is in its window. A power-down input stops the bias, the
+regulator and the tail, and the macro wakes by itself when it falls.
 
 ```
  vdd ──► bias ──── ireg ───► regulator ◄── vref (1.2 V, bench)
@@ -104,6 +105,7 @@ flattens the top).
 | vdd, vss | supply | 1.62 to 1.98 V | digital rail, shared with the baseband |
 | vref | input | 1.2 V | regulator reference, gate bias and bank off-state bias |
 | en | input | vdd logic | core enable |
+| pd | input | vdd logic | power-down |
 | code[4:0] | input | vdd logic | bank code, 0 is the highest frequency |
 | trim[3:0] | input | vdd logic | reference trim |
 | itest | output | 100 uA | copy of the reference current, measured at 0.9 V |
@@ -113,30 +115,40 @@ flattens the top).
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | cir/bias.spice | beta multiplier with res_high_po, start-up, CTAT branch, trim mirror of 16 + code units, cascoded outputs |
-| regulator | cir/regulator.spice | two-stage Miller OTA with an NMOS pair and a nulling resistor, 800 um PMOS pass device, 1.54 nF MIM rail on whose slope the loop crosses over, 100 uA bleeder, linear soft start, pass gate held at vdd until the bias runs |
-| core | cir/core.spice | 1:31 tail mirror with a 80 kHz gate filter precharged until ready, ready logic (bias started, vtank window, 200 ns delay), steer = en and ready on vtank, gate bias divided from vtank, primary capacitors |
+| bias | cir/bias.spice | beta multiplier with res_high_po, start-up, CTAT branch, trim mirror of 16 + code units, cascoded outputs, power-down clamps |
+| regulator | cir/regulator.spice | two-stage Miller OTA with an NMOS pair and a nulling resistor, 800 um PMOS pass device, 1.69 nF rail (40 tiles of stacked MIM over an lvt gate capacitor) on whose slope the loop crosses over, 100 uA bleeder, linear soft start, pass gate held at vdd until the bias runs, vtank emptied in power-down |
+| core | cir/core.spice | ready logic (bias started, vtank window, 200 ns delay), steer = en and ready on vtank, gate bias divided from vtank, primary capacitors |
+| mirror | cir/mirror.spice | 1:31 tail mirror in a common-centroid row, 70 kohm and 29 pF gate filter precharged through a transmission gate until ready (drawn) |
 | pair | cir/pair.spice | NMOS cross-coupled pair with its gates on the secondary, dummy copy of the pair on vtank, steering switches and their inverter (drawn) |
 | bank | cir/bank.spice | fixed secondary capacitance and a 5-bit binary MIM bank, one instance a unit, NMOS switches with drivers on vtank and off-state bias from vref (drawn) |
-| buffer | cir/buffer.spice | MIM coupling into self-biased LVT inverters, two stages a side, on vtank |
+| buffer | cir/buffer.spice | MIM coupling into self-biased LVT inverters, two stages a side, on vtank (drawn) |
 
 cir/transformer.spice is the lumped centre-tapped transformer (2.0 nH and
 1.6 nH differential, k = 0.75, Q 15 a winding at 2.44 GHz), which stays
 outside the drawn core. cir/wires.spice holds the estimated loads of the
 routes between cells, and cir/guitank.spice is the top level. The
-regulator's rail capacitor is 120 MIM units of 80 um, about 0.77 mm2, by far
-the largest part of the macro.
+regulator's rail is still the largest part of the macro: 40 tiles of
+64.8 x 62.6 um, each a cap_mim_m3_2 over a cap_mim_m3_1 over an lvt gate
+capacitor, 42.2 pF a tile at tt and 0.162 mm2 in all (the tile pitch is
+Magic's smallest DRC-clean one for the stacked plates, with no wiring drawn).
+The 120 plain MIM units of 80 um that it replaces took 0.77 mm2.
 
 ## Layout
 
-The pair and the bank are drawn by layout/pair.tcl and layout/bank.tcl in
+The pair, the bank, the tail mirror and the buffer are drawn by
+layout/pair.tcl, layout/bank.tcl, layout/mirror.tcl and layout/buffer.tcl in
 Magic from the kit's device generators. The pair's two devices are
 interdigitated in a common-centroid row with dummy fingers and a guard ring,
 and their drains and gates leave on one edge as mirror images. The bank's
 units (5.5 um MIM) sit in two mirrored arrays, each in a ring of dummy
 units, with bits 1 to 4 point-symmetric about each array's centre and each
-switch below its units. `make layout` writes build/layout/pair.gds and build/layout/bank.gds,
-and `make -C layout png` draws doc/pair.png and doc/bank.png.
+switch below its units. The mirror's diode fingers sit at the centre of the
+tail's 93 in three diffusions with shared guard-ring sides and a dummy finger
+at each end, with the three 70 um hold capacitors below the row. The
+buffer's two halves are mirror images about a central vss rail, each stage's
+NMOS and PMOS face each other across their drains, and the outputs leave the
+edge opposite the inputs. `make layout` writes build/layout/CELL.gds for each
+script, and `make -C layout png` draws doc/CELL.png.
 
 The figures below are from the same `.ci/run` as the results.
 
@@ -154,21 +166,23 @@ place of the schematics.
 ## Use
 
 Two commands do all of the set-up on a fresh machine. `make` installs the
-Python packages of requirements.txt, simulates the whole circuit at typical
-(code 16) from power-up and prints its figures. `make check` installs the
-packages, compiles the Python, builds the layout, runs the tests (pytest) and
-runs `signoff run` on every configuration in signoff/. `.ci/run` installs
-what these need and calls `make check`. `make sweeps` runs the longer sweeps
-that stay outside CI and writes doc/sweeps.rst. The recorded sweeps were
-made before the regulator's nulling resistor and rail capacitor grew by 25%
-(doc/failures.rst). The sections that include the regulator (its loop, step,
-rejection and start-up, the pushing runs of the primary capacitance sweep and
-the function bench at the crossings) therefore show the 1.23 nF rail, while
-the tank, bias, buffer, bank and supply-path sections do not involve it. A
-rerun after the change was stopped unfinished, and signoff/crossings.toml
-holds the present regulator at the crossings. `make plots` draws the
-datasheet's curves from the last `make check` and `make sweeps`. The
-datasheet, doc/datasheet.rst, is the reference for integrators.
+Python packages of requirements.txt, builds the layout, simulates the whole
+circuit at typical (code 16) from power-up and prints its figures, which
+takes several minutes. `make check` installs the packages, compiles the
+Python, builds the layout, runs the tests (pytest) and runs `signoff run` on
+every configuration in signoff/, side by side. `.ci/run` installs what these
+need and calls `make check`. `make sweeps` runs the longer sweeps that stay
+outside CI and writes doc/sweeps.rst, and `make sweeps SWEEP=pushing_curve`
+runs one section again and keeps the others as recorded. `make plots` draws
+the datasheet's curves from the last `make check` and the recorded sweeps.
+The datasheet, doc/datasheet.rst, is the reference for integrators.
+
+Every section of doc/sweeps.rst but the pushing curve was recorded before
+the power-down switches, the stacked rail and the drawn mirror and buffer,
+and the regulator sections (its loop, step, rejection and start-up, the
+pushing runs of the primary capacitance sweep and the function bench at the
+crossings) before the 25% larger nulling resistor as well (doc/failures.rst).
+signoff/crossings.toml holds the present regulator at the crossings.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of
 this machine), ngspice (with XSPICE and its Icarus bridge for d_cosim),
@@ -182,32 +196,51 @@ which CI prints.
 
 Every figure of the specification comes from the configuration
 signoff/guitank.toml (kind models), which includes
-signoff/guitank.limits.toml, the locked limits, unchanged. It lists the six
-leaf cells, simulates the pair and the bank from their extracted layouts
-(capacitance only) and the other four as schematics with junction areas, and
-adds rows of the project's own for the regulator and for the enable held
-high through the ramp. signoff/crossings.toml holds the regulator loop at the
+signoff/guitank.limits.toml, the locked limits, unchanged. It lists the seven
+leaf cells, simulates the mirror, the pair, the bank and the buffer from their
+extracted layouts (capacitance only) and the other three as schematics with
+junction areas, and adds rows of the project's own for the regulator, for
+the enable held high through the ramp and for power-down and wake.
+signoff/crossings.toml holds the regulator loop and the enable step at the
 crossings of the ranges (fast and hot at 1.62 V, and the passives against
-the transistors), and signoff/pair.toml and signoff/bank.toml sign off the
-drawn cells. The benches are in tb/.
+the transistors), and signoff/mirror.toml, pair.toml, bank.toml and
+buffer.toml sign off the drawn cells. The benches are in tb/.
 
 The function bench trims the reference from one itest measurement at 27 C
-and 1.8 V, then runs the real power-up in one transient at a 10 ps step: the
-supply ramps in 200 ns with no operating point solved after it, the core is
-enabled 10 ns after vtank has settled within 0.8 mV and the macro is ready
-(a coarse run of the same ramp finds that time), disabled after 300 ns and
-enabled again after 30 ns. Each enable kicks one drain with 0.8 fC, about
+and 1.8 V, then runs the real power-up: a coarse run (1 ns step) ramps the
+supply in 200 ns and finds when vtank has settled within 0.8 mV and the macro
+is ready, and the core is enabled 10 ns after both. The 10 ps run starts 30 ns
+before the enable (before ready, with en high through the ramp) and
+continues a coarse run of the same sources from its last point: every node
+voltage and inductor current is handed over with uic, and no operating point
+is solved between the ramp and the enable. The bench checks vtank within
+1 mV of its settled level at the enable. The core is disabled after 250 ns
+and enabled again after 30 ns. Each enable kicks one drain with 0.8 fC, about
 0.5 mV. The swing time runs from the enable edge until 400 mVpp is reached
 and held. Frequency, swing and power are read in a window that opens once
 vtank is within 1 mV and the drain amplitude within 1% of their final values
-and holds at least 200 cycles, and stress covers the whole run. The bench also
-prints the drain's third harmonic against the fundamental, the tail-current
-step at the enable, the vtank step at both enables and the kick.
+and holds at least 200 cycles, and stress covers the coarse ramp and the fine
+run. The bench also prints the drain's third harmonic against the
+fundamental, the moves of the filtered tail gate and of the tail node at the
+enable, the pair's current and its settling (the dummy's current never
+leaves vtank, so the tail's own step is not read since the mirror is drawn),
+the vtank step at both enables and the kick.
+
+The wake bench ramps the supply with pd and en high, lets pd fall at 2.5 us,
+raises it again 100 ns after the macro is ready, and lets it fall once more
+2.5 us later. The power-down currents from vdd and vref are averaged over the
+last 0.5 us of each power-down, the steering gate of the pair is read from
+pd falling until ready, and the swing time from pd falling to 400 mVpp. As
+in the function bench, each wake runs at 10 ps from 30 ns before ready and
+continues a coarse run of the whole sequence.
 
 Pushing, coverage and the load step start from a solved operating point with
 en low, after checking there that the bias has left its zero-current state
 (itest above 50 uA) and that the filtered tail gate is within 1 mV of its
-mirror reference, and open the same settled window. Every transient bench
+mirror reference, and open the same settled window, which closes 200 ns
+after the enable. In a convergence run at tt (code 16, 1.62 V, outside CI),
+the frequency read to 200 ns and to 300 ns differed by 0.1 kHz, and every
+window of the CI run opened at most @@WINDOW@@ ns after its enable. Every transient bench
 prints the CPU time of its longest run. In tank-only transients at tt, run
 while the core was sized and not part of CI, a 10 ps step read the frequency
 0.18% below a 2 ps step and a 5 ps step 0.04% below. Both supply ends of the
@@ -233,13 +266,13 @@ after an error and a second start; every output is checked for X or Z at
 every clock edge after reset. flow/run.py takes the search logic through the
 stock OpenROAD flow on sky130hd with slow and fast Liberty and a 5% derate.
 
-Five planted faults are [[fault]] entries, each a patch in tests/faults/ that
-signoff applies to a copy: a missing via in each drawn cell (caught by LVS in
-signoff/pair.toml and signoff/bank.toml), the regulator's Miller capacitor
-returned to vtank (caught by regulator_phase_margin), one unit of bank bit 3
-drawn on the bus of bit 2 (caught by monotonic, and it moves the model's bank
-capacitances), and a search counter that wraps instead of saturating (caught
-by logic_bench).
+Seven planted faults are [[fault]] entries, each a patch in tests/faults/
+that signoff applies to a copy: a missing via in each drawn cell (caught by
+LVS in signoff/mirror.toml, pair.toml, bank.toml and buffer.toml), the
+regulator's Miller capacitor returned to vtank (caught by
+regulator_phase_margin), one unit of bank bit 3 drawn on the bus of bit 2
+(caught by monotonic, and it moves the model's bank capacitances), and a
+search counter that wraps instead of saturating (caught by logic_bench).
 
 The `.ci/run` of the results above (commit 6d540d3, in a clean clone on the 8
 cores of this machine) took 68 minutes of wall time, with `make sweeps`
