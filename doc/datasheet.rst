@@ -402,7 +402,8 @@ Power
 
 The macro draws the same current whether the core is enabled or not,
 because the enable steers the tail current between the pair and a dummy
-copy of it. The split below is from the model bench's run with every block
+copy of it. With pd high it draws @@PD_TT@@ at tt (see Operating modes). The
+split below is from the model bench's run with every block
 on its own bench supply at code 16 (extracted), and the regulator's share is
 the whole circuit's power less the blocks, so it holds the pass device's
 drop from vdd to vtank.
@@ -452,44 +453,56 @@ Area
      - Area
      - Source
    * - pair (drawn)
-     - 27.6 x 42.0 um, 1159 um2
+     - 1159 um2
      - build/layout/pair.gds
    * - bank (drawn)
-     - 178.1 x 201.2 um, 35826 um2
+     - 35826 um2
      - build/layout/bank.gds
+   * - tail mirror and filter (drawn)
+     - 18583 um2
+     - build/layout/mirror.gds
+   * - buffer (drawn)
+     - 864 um2
+     - build/layout/buffer.gds
    * - regulator rail capacitor
-     - 120 MIM units of 80 x 80 um, 0.77 mm2 of capacitor
-     - cir/regulator.spice, not drawn
+     - 40 tiles of 64.8 x 62.6 um, 0.162 mm2
+     - cir/regulator.spice, tile drawn in Magic without wiring, not part of the build
 
-The bias, the regulator, the core's mirror, filter and logic, and the buffer
-are schematics, and the transformer is a lumped model, so the macro's total
-area is not given.
+Each rail tile stacks a cap_mim_m3_2 over a cap_mim_m3_1 over an lvt gate
+capacitor, 42.2 pF at tt and 1.2 V (10.4 fF/um2). The bias, the rest of the
+regulator and the core's logic and gate bias are schematics, and the
+transformer is a lumped model, so the macro's total area is not given.
 
 .. image:: pair.png
 .. image:: bank.png
+.. image:: mirror.png
+.. image:: buffer.png
 
 Start-up
 --------
 
 The macro needs no sequencing from the system. The steps below run by
-themselves after the supply ramps, with figures from the function bench.
+themselves after the supply ramps, or after pd falls, with figures from the
+function and wake benches.
 
 1. The bias starts within 10 us of the supply passing 1.62 V (at most
-   0.74 us in bias_startup). Until it runs, the regulator's pass gate is
-   held at vdd and its reference at vss.
+   @@BIAS_SU@@ in bias_startup). Until it runs, the regulator's pass gate is
+   held at vdd and its reference at vss, and the pair's steering gate is
+   held at vss.
 2. Once ireg flows, the regulator's reference ramps linearly to vref and
-   vtank follows it without overshoot (peak at most 1.202 V, within 1 mV
-   of its final value at most 1.84 us after the bias current arrives).
+   vtank follows it without overshoot (peak at most @@REG_PEAK@@, within 1 mV
+   of its final value at most @@REG_SETTLE@@ after the bias current arrives).
 3. The tail filter is precharged through a transmission gate while vtank
    rises. The macro's ready signal rises 200 ns after the bias has started
    and vtank has entered its window (0.966 vref).
 4. With ready high, en steers the tail current into the pair. The tank starts
    from the bench's kick and reaches 400 mVpp at the divider input within
-   32.6 ns (ss_cold, code 31). vtank moves by at most 3.18 mV (4.66 mV at ss and -40 C with low passives) at an enable or a
-   disable.
+   @@T_SWING@@ (ss_cold, code 31). vtank moves by at most @@STEP@@
+   (@@STEP_X@@ at ss and -40 C with low passives) at an enable or a disable.
 
 If en is high through the supply ramp, the core stays on the dummy until
-ready, and no core device sees more than 1.881 V.
+ready, and no core device sees more than @@STRESS_EARLY@@. A wake from pd
+runs steps 1 to 4 in @@WAKE@@ at most.
 
 Trim procedure
 --------------

@@ -732,3 +732,92 @@ The function bench at the crossings (transient, extracted pair and bank).
      - 35.84
      - 1.391
      - 0.739
+
+Pushing against the supply
+--------------------------
+
+The pushing bench at five supplies from 1.62 to 1.98 V, each a settled run from its operating point after the reference trim, as the frequency change from 1.62 V (transient, extracted mirror, pair, bank and buffer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - where
+     - 1.62 V (kHz)
+     - 1.71 V (kHz)
+     - 1.80 V (kHz)
+     - 1.89 V (kHz)
+     - 1.98 V (kHz)
+     - pushing (MHz)
+   * - tt
+     - code 0.0 points 5.0
+     - 0
+     - -14.62
+     - -29.94
+     - -38.74
+     - -50.34
+     - 0.0503
+   * - tt
+     - code 16.0 points 5.0
+     - 0
+     - 4.4
+     - 7.498
+     - 10.29
+     - 13.15
+     - 0.0132
+   * - tt
+     - code 31.0 points 5.0
+     - 0
+     - 5.247
+     - 9.257
+     - 12.72
+     - 16.06
+     - 0.0161
+   * - ss_cold
+     - code 0.0 points 5.0
+     - 0
+     - -12.31
+     - -21.12
+     - -29.59
+     - -37.25
+     - 0.0372
+   * - ss_cold
+     - code 16.0 points 5.0
+     - 0
+     - 5.229
+     - 9.859
+     - 13.27
+     - 16.52
+     - 0.0165
+   * - ss_cold
+     - code 31.0 points 5.0
+     - 0
+     - 5.598
+     - 9.614
+     - 13.28
+     - 16.78
+     - 0.0168
+   * - ff_hot
+     - code 0.0 points 5.0
+     - 0
+     - -29.21
+     - -47.18
+     - -59.83
+     - -74.09
+     - 0.0741
+   * - ff_hot
+     - code 16.0 points 5.0
+     - 0
+     - 2.825
+     - 4.527
+     - 5.771
+     - 6.511
+     - 0.0065
+   * - ff_hot
+     - code 31.0 points 5.0
+     - 0
+     - 5.731
+     - 9.021
+     - 11.7
+     - 14.14
+     - 0.0141
