@@ -26,7 +26,7 @@ xsoftpull softhold vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12
 * the follower lifts the reference to about vref less one threshold as soon as the hold ends
 * its drain is on vdd because the hold current would otherwise pull vref down by about 18 mV
 xprecharge prechargesupply vref reference vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, off once the ramp passes vref less vth
-xprechargeon prechargesupply pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ opens in power-down, where the follower would feed the held reference; lvt, or a slow supply ramp delays the precharge by 0.1 us
+xprechargeon prechargesupply pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=4.64 pd=26.32 ps=37.16 $ opens in power-down, where the follower would feed the held reference; lvt, or a slow supply ramp delays the precharge by 0.1 us, and long, because it leaks with the whole supply across it
 
 * first stage
 * vtank drives the output side, so first falls and the pass gate rises as vtank rises
