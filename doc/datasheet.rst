@@ -9,7 +9,9 @@ reference, the core is an NMOS cross-coupled pair on a transformer-coupled
 tank tuned class-F3, and a 5-bit binary MIM bank sets the frequency. A
 self-biased inverter buffer drives the next divider stage. The reference
 current is trimmed in production from one measurement at 27 C, and the bank
-code is found on the tester by a counter search.
+code is found on the tester by a counter search. A power-down input stops the
+bias, the regulator and the tail, and the macro wakes by itself when it
+falls.
 
 Ports
 -----
@@ -94,7 +96,7 @@ Operating modes
      - either
      - stopped, vtank pulled to vss
      - off
-     - @@PD_TT@@ at tt, at most @@PD_MAX@@ (@@PD_WHERE@@)
+     - 0.003 uA at tt, at most 0.29 uA (ff_hot)
    * - standby
      - low
      - low
@@ -106,20 +108,21 @@ Operating modes
      - high
      - running, vtank at 1.2 V
      - oscillating once ready
-     - @@RUN_MA@@ at tt
+     - about 3.8 mA (6.6 to 7.1 mW) at tt
 
 With pd high every mirror gate of the bias is taken to its rail and its
 outputs are clamped low, so the regulator's pass gate is held at vdd and
 its reference at vss, an NMOS empties vtank, and the window divider from
-vref opens its foot. vref then draws @@PD_VREF@@ at most. The currents are from the wake bench,
+vref opens its foot. vref then draws 7 nA at most. The currents are from the wake bench,
 averaged over the last 0.5 us of each of its two power-downs.
 
 When pd falls, the macro wakes by itself: the bias starts, the regulator's
 soft start brings vtank up, and the ready signal rises 200 ns after vtank
 enters its window. en may stay high through power-down and wake, because
 the tail is steered into the pair only after ready (the pair's steering
-gate stays below @@STEER@@ until then). pd falling to 400 mVpp at the
-divider input takes at most @@WAKE@@ (@@WAKE_WHERE@@, code 31), the same for
+gate stays below 0.46 mV until then). When pd rises, the core stops as ready
+falls, 200 to 400 ns later, and the steering gate is then held at vss. pd falling to 400 mVpp at the
+divider input takes at most 1.97 us (ss_cold, code 31), the same for
 the first wake after the supply ramp and for a wake after running. Since
 the enable only steers the tail, standby draws the running current, and pd
 is the way to save power.
@@ -128,16 +131,17 @@ Characteristics
 ---------------
 
 Every figure below comes from the full ``signoff run`` of
-signoff/guitank.toml that ``.ci/run`` made in a clean clone of commit 6d540d3
+signoff/guitank.toml that ``.ci/run`` made in a clean clone of commit eb9f755
 on 2026-12-22, and is the worst over the three corners and over the row's
-codes or mismatch samples. The last row is from signoff/crossings.toml in the
-same run. The source column says what was simulated: "extracted" is the whole
-circuit with the pair and the bank extracted from their layouts
-(capacitance only) and the other four cells as schematics with junction
-areas and estimated route loads, "schematic" is a block on its own from its
-schematic, and "model" is the Verilog-A model, characterised at the same
-corner by the model bench. The trim column says whether the figure was taken
-after the reference trim.
+codes or mismatch samples. The rows on the crossings are from
+signoff/crossings.toml and the rows on a drawn cell alone from its own
+configuration, in the same run. The source column says what was simulated:
+"extracted" is the whole circuit with the mirror, the pair, the bank and the
+buffer extracted from their layouts (capacitance only) and the other three
+cells as schematics with junction areas and estimated route loads,
+"schematic" is a block on its own from its schematic, and "model" is the
+Verilog-A model, characterised at the same corner by the model bench. The
+trim column says whether the figure was taken after the reference trim.
 
 .. list-table::
    :header-rows: 1
@@ -151,25 +155,25 @@ after the reference trim.
      - Trim
    * - Pushing, settled runs at 1.62 and 1.98 V, fixed code
      - at most 2 MHz
-     - 0.075 MHz
+     - 0.074 MHz
      - ff_hot, code 0
      - extracted
      - after
    * - Pushing, 8 mismatch samples
      - at most 2 MHz
-     - 0.014 MHz
+     - 0.017 MHz
      - tt, code 16
      - extracted
      - after
    * - Coverage, code nearest 2441.75 MHz
      - 2400 to 2483.5 MHz
-     - 2437.2 to 2445.5 MHz
+     - 2434.8 to 2443.7 MHz
      - tt to ff_hot
      - extracted
      - after
    * - Swing at the divider input, codes 0 and 31
      - at least 400 mVpp
-     - 536 mVpp
+     - 557 mVpp
      - ss_cold, code 31
      - extracted
      - after
@@ -181,7 +185,7 @@ after the reference trim.
      - after
    * - Power of all blocks while oscillating
      - at most 15 mW
-     - 7.17 mW
+     - 7.07 mW
      - tt, code 0
      - extracted
      - after
@@ -193,7 +197,7 @@ after the reference trim.
      - after
    * - Reference current at 27 C, 16 mismatch samples
      - 95 to 105 uA
-     - 98.12 to 101.76 uA
+     - 97.88 to 101.81 uA
      - tt
      - schematic
      - after
@@ -211,31 +215,31 @@ after the reference trim.
      - before
    * - Largest voltage on a core device
      - at most 1.98 V
-     - 1.880 V
+     - 1.885 V
      - ff_hot, code 0
      - extracted
      - after
    * - Searched code against 2.44 GHz
      - at most 10 MHz
-     - 3.68 MHz
-     - ss_cold, code 6
+     - 2.67 MHz
+     - ff_hot, code 29
      - model
      - after
    * - Sidebands from 10 mV at 1 MHz on vdd
      - at most -30 dBc
-     - -68.7 dBc
+     - -70.4 dBc
      - ss_cold, code 16
      - model
      - after
    * - Sidebands, stretch
      - at most -40 dBc
-     - -68.7 dBc
+     - -70.4 dBc
      - ss_cold, code 16
      - model
      - after
    * - Model against the transistors, code 16
      - at most 1%
-     - 0.198%
+     - 0.211%
      - ss_cold, code 16
      - model and extracted
      - after
@@ -247,31 +251,31 @@ after the reference trim.
      - before
    * - Code 16 at typical, from power-up
      - 2400 to 2483.5 MHz
-     - 2437.2 MHz
+     - 2434.8 MHz
      - tt
      - extracted
      - after
    * - Swing at code 16, from power-up
      - at least 400 mVpp
-     - 1421 mVpp
+     - 1505 mVpp
      - ss_cold
      - extracted
      - after
    * - Regulator phase margin, core off and on
      - at least 45 deg
-     - 56.6 deg
+     - 57.2 deg
      - ss_cold
      - schematic
      - before
    * - Regulator gain margin, core off and on
      - at least 10 dB
-     - 10.8 dB
+     - 10.97 dB
      - ss_cold
      - schematic
      - before
    * - Reference start-up after 1.62 V, 1 us and 1 ms ramps
      - at most 10 us
-     - 0.74 us
+     - 0.75 us
      - ss_cold, 1 us
      - schematic
      - before
@@ -313,46 +317,88 @@ after the reference trim.
      - before
    * - Regulator rejection at 1 MHz (plan)
      - at least 20 dB
-     - 44.0 dB
+     - 43.9 dB
      - ff_hot
      - schematic
      - before
    * - vtank peak during a supply ramp (plan)
      - at most 1.3 V
-     - 1.202 V
+     - 1.203 V
      - ff_hot
      - schematic
      - before
    * - vtank within 1 mV after the bias starts (plan)
      - at most 2 us
-     - 1.84 us
+     - 1.865 us
      - ss_cold
      - schematic
      - before
    * - Ringing after a 100 uA step on vtank, core running (plan)
      - at most 23%
-     - 0.23%
+     - 0.72%
      - ss_cold, code 31
      - extracted
      - after
    * - Core device voltage, en high through the ramp
      - at most 1.98 V
-     - 1.881 V
+     - 1.886 V
      - ff_hot, code 0
      - extracted
      - after
    * - vtank step at an enable or disable (plan)
      - at most 5 mV
-     - 3.18 mV
+     - 2.88 mV
      - tt, code 0
      - extracted
      - after
    * - vtank step at the crossings (plan)
      - at most 5 mV
-     - 4.66 mV
+     - 4.42 mV
      - ss, -40 C, passives low, code 0
      - extracted
      - after
+   * - Supply current with pd high, tt
+     - at most 1 uA
+     - 0.003 uA
+     - tt, code 31
+     - extracted
+     - after
+   * - Supply current with pd high, every corner
+     - at most 5 uA
+     - 0.29 uA
+     - ff_hot, code 31
+     - extracted
+     - after
+   * - pd falling to 400 mVpp, both wakes
+     - at most 5 us
+     - 1.97 us
+     - ss_cold, code 31
+     - extracted
+     - after
+   * - Steering gate from pd falling until ready, en high
+     - at most 100 mV
+     - 0.46 mV
+     - ff_hot, code 31
+     - extracted
+     - after
+   * - Buffer swing alone, secondary at its smallest swing
+     - at least 400 mVpp
+     - 410 mVpp
+     - ss_cold
+     - extracted buffer
+     - none
+   * - Tail filter corner
+     - at most 100 kHz
+     - 80.1 kHz
+     - ff_hot
+     - extracted mirror
+     - none
+   * - Tail mirror ratio at a 0.3 V tail node
+     - 27.5 to 29.1
+     - 28.25
+     - ss_cold
+     - extracted mirror
+     - none
 
 The phase noise is an estimate from ``.noise`` at the operating point with
 Leeson's equation, because ngspice has no periodic noise analysis and its
@@ -364,7 +410,8 @@ Reference current over temperature
 
 The reference is trimmed once at 27 C and 1.8 V, then measured at each
 temperature and supply (schematic, ``make sweeps``, recorded in
-doc/sweeps.rst). Its CTAT branch keeps it within 98.8 and 100.8 uA from -40
+doc/sweeps.rst before the power-down clamps were added to the bias; they
+are off while pd is low). Its CTAT branch keeps it within 98.8 and 100.8 uA from -40
 to 85 C at every process corner and supply.
 
 .. list-table::
@@ -402,7 +449,7 @@ Power
 
 The macro draws the same current whether the core is enabled or not,
 because the enable steers the tail current between the pair and a dummy
-copy of it. With pd high it draws @@PD_TT@@ at tt (see Operating modes). The
+copy of it. With pd high it draws 0.003 uA at tt (see Operating modes). The
 split below is from the model bench's run with every block
 on its own bench supply at code 16 (extracted), and the regulator's share is
 the whole circuit's power less the blocks, so it holds the pass device's
@@ -420,27 +467,27 @@ drop from vdd to vtank.
      - 0.42 mW
      - 0.55 mW
    * - core, tail and ready logic
-     - 3.38 mW
-     - 3.34 mW
-     - 3.45 mW
+     - 3.39 mW
+     - 3.32 mW
+     - 3.48 mW
    * - bank drivers
      - below 0.01 mW
      - below 0.01 mW
      - below 0.01 mW
    * - buffer
-     - 0.54 mW
-     - 0.27 mW
-     - 0.71 mW
+     - 0.46 mW
+     - 0.23 mW
+     - 0.64 mW
    * - regulator, with the pass device's drop
-     - 2.49 mW
-     - 1.73 mW
-     - 3.32 mW
+     - 2.46 mW
+     - 1.71 mW
+     - 3.29 mW
    * - total
-     - 6.89 mW
-     - 5.76 mW
-     - 8.03 mW
+     - 6.79 mW
+     - 5.68 mW
+     - 7.95 mW
 
-The function bench's power row reads 6.70 to 7.17 mW at tt over codes 0, 16
+The function bench's power row reads 6.62 to 7.07 mW at tt over codes 0, 16
 and 31 against the specification's 15 mW.
 
 Area
@@ -486,23 +533,23 @@ themselves after the supply ramps, or after pd falls, with figures from the
 function and wake benches.
 
 1. The bias starts within 10 us of the supply passing 1.62 V (at most
-   @@BIAS_SU@@ in bias_startup). Until it runs, the regulator's pass gate is
+   0.75 us in bias_startup). Until it runs, the regulator's pass gate is
    held at vdd and its reference at vss, and the pair's steering gate is
    held at vss.
 2. Once ireg flows, the regulator's reference ramps linearly to vref and
-   vtank follows it without overshoot (peak at most @@REG_PEAK@@, within 1 mV
-   of its final value at most @@REG_SETTLE@@ after the bias current arrives).
+   vtank follows it without overshoot (peak at most 1.203 V, within 1 mV
+   of its final value at most 1.865 us after the bias current arrives).
 3. The tail filter is precharged through a transmission gate while vtank
    rises. The macro's ready signal rises 200 ns after the bias has started
    and vtank has entered its window (0.966 vref).
 4. With ready high, en steers the tail current into the pair. The tank starts
    from the bench's kick and reaches 400 mVpp at the divider input within
-   @@T_SWING@@ (ss_cold, code 31). vtank moves by at most @@STEP@@
-   (@@STEP_X@@ at ss and -40 C with low passives) at an enable or a disable.
+   32.6 ns (ss_cold, code 31). vtank moves by at most 2.88 mV
+   (4.42 mV at ss and -40 C with low passives) at an enable or a disable.
 
 If en is high through the supply ramp, the core stays on the dummy until
-ready, and no core device sees more than @@STRESS_EARLY@@. A wake from pd
-runs steps 1 to 4 in @@WAKE@@ at most.
+ready, and no core device sees more than 1.886 V. A wake from pd
+runs steps 1 to 4 in 1.97 us at most.
 
 Trim procedure
 --------------
@@ -597,13 +644,13 @@ The characterised parameters and the model's figures from the same run:
      - ss_cold
      - ff_hot
    * - primary capacitance (fitted)
-     - 766.9 fF
-     - 765.3 fF
-     - 716.6 fF
+     - 776.9 fF
+     - 777.7 fF
+     - 725.1 fF
    * - core capacitance on the secondary (fitted)
-     - -62.4 fF
-     - 10.2 fF
-     - -77.4 fF
+     - -67.7 fF
+     - 3.1 fF
+     - -81.7 fF
    * - bank at code 0
      - 1633.11 fF
      - 1808.74 fF
@@ -617,73 +664,73 @@ The characterised parameters and the model's figures from the same run:
      - 13.593 fF
      - 12.495 fF
    * - rejection at DC, core oscillating
-     - 65.90 dB
-     - 65.35 dB
-     - 76.08 dB
+     - 73.58 dB
+     - 70.68 dB
+     - 66.44 dB
    * - rejection at 1 MHz, core oscillating
-     - 42.99 dB
-     - 43.21 dB
-     - 42.16 dB
+     - 45.76 dB
+     - 46.50 dB
+     - 43.81 dB
    * - frequency against vtank (core, pair, bank, tap)
-     - 4.1789 MHz/V
-     - 6.1711 MHz/V
-     - 3.2313 MHz/V
+     - 3.6935 MHz/V
+     - 5.2499 MHz/V
+     - 2.4041 MHz/V
    * - frequency against the buffer's supply
-     - -3.7904 MHz/V
-     - 0.2247 MHz/V
-     - -1.2397 MHz/V
+     - -3.7731 MHz/V
+     - -0.0346 MHz/V
+     - -1.2539 MHz/V
    * - frequency against the tail current
-     - 1.5333 MHz/mA
-     - 1.7327 MHz/mA
-     - 0.4900 MHz/mA
+     - 1.6994 MHz/mA
+     - 1.9062 MHz/mA
+     - 0.3670 MHz/mA
    * - tail current against the bias supply
      - 15.453 uA/V
-     - 34.961 uA/V
-     - 14.765 uA/V
+     - 34.977 uA/V
+     - 14.790 uA/V
    * - tail filter corner, share passing it
-     - 68.3 kHz, 0.919
-     - 57.3 kHz, 0.669
-     - 83.9 kHz, 1.019
+     - 65.2 kHz, 0.878
+     - 55.0 kHz, 0.641
+     - 79.7 kHz, 0.967
    * - frequency against the bias supply
-     - 0.0237 MHz/V
-     - 0.0606 MHz/V
-     - 0.0072 MHz/V
+     - 0.0263 MHz/V
+     - 0.0667 MHz/V
+     - 0.0054 MHz/V
    * - buffer delay against its supply
-     - -131.820 ps/V
-     - -170.400 ps/V
-     - -98.760 ps/V
+     - -138.360 ps/V
+     - -171.930 ps/V
+     - -99.840 ps/V
    * - model's DC pushing
-     - 0.0239 MHz/V
-     - 0.0640 MHz/V
-     - 0.0075 MHz/V
+     - 0.0262 MHz/V
+     - 0.0682 MHz/V
+     - 0.0060 MHz/V
    * - code 16, transistors
-     - 2437.1841 MHz
-     - 2306.9670 MHz
-     - 2579.8471 MHz
+     - 2434.8113 MHz
+     - 2304.9083 MHz
+     - 2577.3477 MHz
    * - code 16, model
-     - 2441.8305 MHz
-     - 2311.5314 MHz
-     - 2584.9123 MHz
+     - 2439.7607 MHz
+     - 2309.7611 MHz
+     - 2582.6394 MHz
    * - agreement
-     - 0.1906%
-     - 0.1979%
-     - 0.1963%
+     - 0.2033%
+     - 0.2105%
+     - 0.2053%
    * - searched code, model frequency there
-     - 16, 2441.830 MHz
-     - 6, 2443.676 MHz
-     - 29, 2439.098 MHz
+     - 16, 2439.761 MHz
+     - 6, 2441.397 MHz
+     - 29, 2437.326 MHz
    * - trim error
-     - 1.830 MHz
-     - 3.676 MHz
-     - 0.902 MHz
+     - 0.239 MHz
+     - 1.397 MHz
+     - 2.674 MHz
    * - sidebands, 10 mV at 1 MHz
-     - -74.82 dBc
-     - -68.65 dBc
-     - -77.95 dBc
+     - -75.40 dBc
+     - -70.38 dBc
+     - -81.15 dBc
    * - longest run, CPU
-     - 1165.4 s
-     - 1119.6 s
-     - 1240.6 s
+     - 960.4 s
+     - 872.0 s
+     - 960.8 s
 
 Curves
 ------

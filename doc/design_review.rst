@@ -5,10 +5,14 @@ The plan was reviewed before circuit work against the specification and the
 locked limits. Eight faults came back, each with a failing case worked by hand.
 A second round reviewed the regulator and enable revision, the first circuit
 was then read against the plan, and a further reading of the plan added one
-case. Every fix below is in the circuit. The last column names the bench or
-run that covers each finding, with its figure from the last full
-``signoff run`` of signoff/guitank.toml by ``.ci/run`` in a clean clone on
-2026-12-22, unless it names a sweep of doc/sweeps.rst.
+case. A third round reviewed the power-down mode. Every fix below is in the
+circuit. The last column names the bench or run that covers each finding.
+Its figures in the first four tables are from the full ``signoff run`` of
+signoff/guitank.toml by ``.ci/run`` in a clean clone of commit 6d540d3 on
+2026-12-22, when those findings were closed, and the benches still hold
+them as rows. The third round's figures are from the same run of commit
+eb9f755, which also holds the later design (README.md gives its results).
+A figure that names a sweep comes from doc/sweeps.rst.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +44,8 @@ run that covers each finding, with its figure from the last full
        at en = 0 is near zero.
      - high
      - A 100 uA bleeder on vtank. The two-stage Miller OTA, the pass device,
-       the 1.54 nF rail and the load are compensated as one loop, which
+       the rail (1.54 nF then, 1.69 nF of stacked capacitance now) and the
+       load are compensated as one loop, which
        crosses over on the rail's slope, with a nulling resistor in series
        with the Miller capacitor across the inverting second stage.
      - regulator_loop at en = 0 and 1, every corner, with the core, pair, bank,
@@ -174,8 +179,10 @@ revised plan was reviewed again, and five faults came back.
      - The dummy is a copy of the pair (gates at vgate, drains at vtank),
        both steering gates run from vtank-level logic, and the filtered gate
        has 29 pF.
-     - function bench prints the tail-current step at the enable and its
-       settling (60 to 191 uA, settled within 1% in 14 to 30 ns); the vtank
+     - function bench printed the tail-current step at the enable and its
+       settling (60 to 191 uA, settled within 1% in 14 to 30 ns; with the
+       mirror drawn it prints the filtered gate's move at the enable
+       instead, at most 0.81 mV in the run of eb9f755); the vtank
        step at enable and disable is at most 3.18 mV (tt, code 0, row
        enable_step) against the 5 mV budget, and 4.66 mV at the low-passive
        crossing (row crossing_enable_step)
@@ -187,7 +194,8 @@ revised plan was reviewed again, and five faults came back.
      - medium
      - Found in the circuit as well: with a 12.8 pF rail, vtank rang by
        90 mV at 13 MHz for 400 ns after the enable at code 0. The regulator
-       now crosses over on the slope of a 1.54 nF rail capacitor, with the
+       now crosses over on the slope of its rail capacitor (1.54 nF then,
+       1.69 nF now, finding D5), with the
        vtank pole far below crossover at every load, so crossover and margin
        do not depend on the load conductance. This replaces the plan's rule
        that no pole below crossover may depend on the load.
@@ -333,3 +341,98 @@ Cases from a second reading of the plan
        and times the swing until it is reached and held.
      - function bench, both enables at every corner and code: at most 32.6 ns
        (ss_cold, code 31)
+
+Third round: power-down, the stacked rail and the drawn mirror and buffer
+--------------------------------------------------------------------------
+
+The power-down input changes the architecture, so its circuit was reviewed
+again by a reviewer who had no part in it and got the specification, the
+plan, the earlier findings and the netlists. The reviewer worked the cases
+by hand and with ngspice runs of their own (tt, ss_cold and ff_hot, the
+wake bench's cells) and returned three faults, D1 to D3. The other rows
+are faults met while the same work was built. Figures in the last column
+are from the CI run named at the top of this file unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At pd rising, ready stays high for its 200 ns delay while vtank is
+       emptied, so the steering logic on vtank leaves the pair's steering
+       gate charged to 0.3 to 0.6 V through the power-down and into the next
+       wake (10 ps runs at tt, ss_cold and ff_hot, code 0 and 31). The wake
+       bench's first CI run read 276 mV at ss_cold against its 100 mV row.
+     - high
+     - An NMOS gated by precharge, which is high whenever ready is low,
+       holds steer at vss (xsteerhold in the core). In the reviewer's runs it
+       kept steer at or below 0.4 mV in all three cases.
+     - row wake_held_off (steering gate from pd falling until ready, both
+       wakes, every corner): at most 0.46 mV (ff_hot)
+   * - D2
+     - The wake bench simulates the entry into power-down at the coarse
+       step, with the core still oscillating, and reads the steering gate
+       only from pd falling. At tt its coarse run showed -33 mV where a 10 ps
+       run of the same entry gave 0.309 V before the fix of D1, and its one
+       2.5 us power-down lets leakage hide a charged gate at ff_hot.
+     - medium
+     - Not repaired in the bench. With D1's hold the steering gate is driven
+       to vss as soon as ready falls, whatever the entry does, so the
+       coarse run no longer decides the figure. Carrying the fine run
+       through the entry and adding a short power-down would cost about
+       3 minutes of CPU a corner, which CI does not have to spare.
+     - open: the reviewer's 10 ps runs of the entry (stress at most
+       1.877 V at ff_hot, code 0) and of pd pulses of 5 to 400 ns, made
+       outside CI, stand for the missing bench cases
+   * - D3
+     - The 8/0.35 um lvt switch that opens the reference follower in
+       power-down carries most of the power-down current, because it has
+       the whole supply across it: 2.01 of 2.27 uA at ff_hot.
+     - low
+     - The switch is now 24/1 um, still lvt for the slow-ramp start-up
+       (doc/failures.rst).
+     - rows powerdown_current and powerdown_current_corners: 0.003 uA at tt and at most 0.29 uA (ff_hot);
+       regulator_startup_settle at most 1.865 us (ss_cold)
+   * - D4
+     - The first power-down drew 9.3 uA from vref through the window
+       divider.
+     - medium
+     - The divider's foot opens while the bias is stopped.
+     - wake bench (pd_vref_ua): at most 7 nA (ff_hot)
+   * - D5
+     - The rail of 120 MIM units (1.54 nF, 0.77 mm2) is most of the
+       macro's area.
+     - medium
+     - 40 tiles of cap_mim_m3_2 over cap_mim_m3_1 over an lvt gate
+       capacitor, 1.69 nF at tt in 0.162 mm2. The gate capacitor holds two
+       thirds of it and does not follow the MIM's capacitor corner, falls to
+       90% of its 1.2 V value at 0.6 V (66% at 0.4 V at ss_cold, during the
+       start-up ramp only), and its gate tunnelling is not in the kit's model
+       (igcmod and igbmod are 0), so no figure holds it. The count is set at
+       ss_cold with high passives, where the gain margin is least.
+     - regulator rows at every corner and at the crossings: phase margin at
+       least 56.9 degrees (high-passive crossing), gain margin at least 10.97 dB (ss_cold), vtank step at the
+       low-passive crossing 4.42 mV against 5 mV
+   * - D6
+     - Extraction of the first drawn buffer cost about 44% of its swing at
+       ss_cold, and the buffer's own row read 347 mVpp.
+     - medium
+     - Shorter routes, drain metal trimmed to the vias, PMOS in two fingers
+       on a shared drain.
+     - row swing_drawn of signoff/buffer.toml: 410 mVpp at ss_cold; row swing
+       of the whole circuit: at least 557 mVpp (ss_cold, code 31)
+
+The reviewer also found sound, by runs of their own: the vref leakage in
+power-down (7 nA at ff_hot), every node that power-down leaves without a
+drive (held by junctions, with vtank at 0 V), pd pulses of 5 to 50 ns (the
+ready logic kept the core off until vtank was back in its window), a wake at
+ss_cold (tail filter within 0.2 mV of itail), pd toggled during a supply
+ramp, and the stress on core devices through a wake and a power-down entry
+with en high (at most 1.877 V at ff_hot). Mismatch, the fs and sf corners,
+the crossings, trim at +5% and pd with vref absent were not checked.

@@ -204,8 +204,10 @@ Precharge slowed by the power-down switch
    1.971 us instead of 1.839 us, in the case with a slow supply ramp and an
    early bias, because that PMOS conducts only once vdd passes its
    threshold, which delays the precharge. A wider standard device still read
-   1.935 us. The switch is now an lvt PMOS of 8/0.35 um, and the case reads
-   1.841 us (signoff sim at ss_cold).
+   1.935 us. An lvt PMOS of 8/0.35 um read 1.841 us (signoff sim at
+   ss_cold), but it then carried 2.01 of the 2.27 uA drawn in power-down at
+   ff_hot, with the whole supply across it. The switch is now an lvt PMOS of
+   24/1 um, and the case reads 1.865 us.
 
 Rail area
    120 units of 80 um cap_mim_m3_1 made the 1.54 nF rail, about 0.77 mm2.

@@ -117,7 +117,7 @@ def waveforms():
     waves = measure.read_vectors(folder / "function.raw", names)
     time = waves["scale"]
     drain = waves["drainp"] - waves["drainn"]
-    begins, swings = measure.cycle_swings(time, drain, 0, time[-1])
+    begins, swings = measure.cycle_swings(time, drain, time[0], time[-1])
     # two nanoseconds, 50 ns after the first enable reaches its full swing
     start = begins[np.nonzero(swings >= 0.99 * swings.max())[0][0]] + 50e-9
     inside = (time >= start) & (time <= start + 2e-9)

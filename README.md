@@ -37,66 +37,77 @@ regulator and the tail, and the macro wakes by itself when it falls.
 
 Every figure below is the worst over the corners (tt, ss_cold, ff_hot) and
 the row's codes or samples, as the full `signoff run` of signoff/guitank.toml
-made it in a clean clone of commit 6d540d3 by `.ci/run` on 2026-12-22. Every
+made it in a clean clone of commit eb9f755 by `.ci/run` on 2026-12-22. Every
 row was met. The source column says what was simulated. "Extracted" is all
-six cells as transistors, with the pair and the bank extracted from their
-layouts (capacitance only) and the other four as schematics with junction
-areas and the estimated route loads of cir/wires.spice. "Schematic" is the
-block on its own, and "model" is the Verilog-A model, characterised at the
-same corner by the model bench. The logic rows come from the RTL and its
-routed layout. The trim column says whether the figure was taken after the
-reference trim. doc/datasheet.rst gives the same figures with the model's
-parameters, the power by block and the start-up sequence.
+seven cells as transistors, with the mirror, the pair, the bank and the
+buffer extracted from their layouts (capacitance only) and the other three
+as schematics with junction areas and the estimated route loads of
+cir/wires.spice. "Schematic" is the block on its own, and "model" is the
+Verilog-A model, characterised at the same corner by the model bench. The
+logic rows come from the RTL and its routed layout. The trim column says
+whether the figure was taken after the reference trim. doc/datasheet.rst
+gives the same figures with the model's parameters, the power by block, the
+operating modes and the start-up sequence.
 
 | Row | Limit | Result | Where | Source | Trim | Bench |
 |---|---|---|---|---|---|---|
-| Pushing, 1.62 to 1.98 V | at most 2 MHz | 0.075 MHz | ff_hot, code 0 | extracted | after | pushing |
-| Pushing, 8 mismatch samples | at most 2 MHz | 0.014 MHz | tt, code 16 | extracted | after | pushing |
-| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2437.2 to 2445.5 MHz | tt to ff_hot | extracted | after | coverage |
-| Swing at the divider input | at least 400 mVpp | 536 mVpp | ss_cold, code 31 | extracted | after | function |
+| Pushing, 1.62 to 1.98 V | at most 2 MHz | 0.074 MHz | ff_hot, code 0 | extracted | after | pushing |
+| Pushing, 8 mismatch samples | at most 2 MHz | 0.017 MHz | tt, code 16 | extracted | after | pushing |
+| Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2434.8 to 2443.7 MHz | tt to ff_hot | extracted | after | coverage |
+| Swing at the divider input | at least 400 mVpp | 557 mVpp | ss_cold, code 31 | extracted | after | function |
 | Enable to 400 mVpp | at most 100 ns | 32.6 ns | ss_cold, code 31 | extracted | after | function |
-| Power, all blocks | at most 15 mW | 7.17 mW | tt, code 0 | extracted | after | function |
+| Power, all blocks | at most 15 mW | 7.07 mW | tt, code 0 | extracted | after | function |
 | Reference current at 27 C | 95 to 105 uA | 99.21 to 100.67 uA | tt, 1.62 V | schematic | after | bias_trim |
-| Reference current, 16 mismatch samples | 95 to 105 uA | 98.12 to 101.76 uA | tt | schematic | after | bias_trim |
-| Smallest bank step | at least 0 fF | 19.6 fF | ff_hot | extracted | none | bank |
-| Smallest bank step, 30 mismatch samples | at least 0 fF | 23.4 fF | tt | extracted | none | bank |
-| Largest voltage on a core device | at most 1.98 V | 1.880 V | ff_hot, code 0 | extracted | after | function |
-| Searched code against 2.44 GHz | at most 10 MHz | 3.68 MHz | ss_cold, code 6 | model | after | model |
-| Sidebands from 10 mV at 1 MHz | at most -30 dBc | -68.7 dBc | ss_cold, code 16 | model | after | model |
-| Sidebands, stretch | at most -40 dBc | -68.7 dBc | ss_cold, code 16 | model | after | model |
-| Model against the transistors at code 16 | at most 1% | 0.198% | ss_cold, code 16 | model, extracted | after | model |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -123.3 dBc/Hz | ff_hot | schematic | none | noise |
-| Middle code at typical | 2400 to 2483.5 MHz | 2437.2 MHz | tt, code 16 | extracted | after | function |
-| Swing at the middle code | at least 400 mVpp | 1421 mVpp | ss_cold, code 16 | extracted | after | function |
-| Regulator phase margin, core off and on | at least 45 deg | 56.6 deg | ss_cold | schematic | none | regulator_loop |
-| Regulator gain margin, core off and on | at least 10 dB | 10.8 dB | ss_cold | schematic | none | regulator_loop |
-| Reference start-up after 1.62 V | at most 10 us | 0.74 us | ss_cold, 1 us ramp | schematic | before | bias_startup |
+| Reference current, 16 mismatch samples | 95 to 105 uA | 97.88 to 101.81 uA | tt | schematic | after | bias_trim |
+| Smallest bank step | at least 0 fF | 19.6 fF | ff_hot | extracted | before | bank |
+| Smallest bank step, 30 mismatch samples | at least 0 fF | 23.4 fF | tt | extracted | before | bank |
+| Largest voltage on a core device | at most 1.98 V | 1.885 V | ff_hot, code 0 | extracted | after | function |
+| Searched code against 2.44 GHz | at most 10 MHz | 2.67 MHz | ff_hot, code 29 | model | after | model |
+| Sidebands from 10 mV at 1 MHz | at most -30 dBc | -70.4 dBc | ss_cold, code 16 | model | after | model |
+| Sidebands, stretch | at most -40 dBc | -70.4 dBc | ss_cold, code 16 | model | after | model |
+| Model against the transistors at code 16 | at most 1% | 0.211% | ss_cold, code 16 | model, extracted | after | model |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -123.3 dBc/Hz | ff_hot | schematic | before | noise |
+| Middle code at typical | 2400 to 2483.5 MHz | 2434.8 MHz | tt, code 16 | extracted | after | function |
+| Swing at the middle code | at least 400 mVpp | 1505 mVpp | ss_cold, code 16 | extracted | after | function |
+| Regulator phase margin, core off and on | at least 45 deg | 57.2 deg | ss_cold | schematic | before | regulator_loop |
+| Regulator gain margin, core off and on | at least 10 dB | 10.97 dB | ss_cold | schematic | before | regulator_loop |
+| Reference start-up after 1.62 V | at most 10 us | 0.75 us | ss_cold, 1 us ramp | schematic | before | bias_startup |
 | Search logic bench | 0 failures | 0 | | RTL | none | logic |
 | Search logic reset test | 0 unknown outputs | 0 | | RTL | none | logic |
 | Search logic routed | 0 violations | 0 | | layout | none | flow |
 | Search logic setup slack, 5% derate | at least 0 ns | 0.485 ns | slow | layout | none | flow |
 | Search logic hold slack, 5% derate | at least 0 ns | 0.209 ns | fast | layout | none | flow |
-| Regulator rejection at DC (plan) | at least 50 dB | 68.2 dB | ss_cold | schematic | none | regulator_psrr |
-| Regulator rejection at 1 MHz (plan) | at least 20 dB | 44.0 dB | ff_hot | schematic | none | regulator_psrr |
-| vtank peak at power-up (plan) | at most 1.3 V | 1.202 V | ff_hot | schematic | none | regulator_startup |
-| vtank settled after the bias starts (plan) | at most 2 us | 1.84 us | ss_cold | schematic | none | regulator_startup |
-| Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 0.23% | ss_cold, code 31 | extracted | after | load_step |
-| Core device voltage with en high through the ramp | at most 1.98 V | 1.881 V | ff_hot, code 0 | extracted | after | function |
-| vtank step at an enable or a disable (plan) | at most 5 mV | 3.18 mV | tt, code 0 | extracted | after | function |
+| Regulator rejection at DC (plan) | at least 50 dB | 68.2 dB | ss_cold | schematic | before | regulator_psrr |
+| Regulator rejection at 1 MHz (plan) | at least 20 dB | 43.9 dB | ff_hot | schematic | before | regulator_psrr |
+| vtank peak at power-up (plan) | at most 1.3 V | 1.203 V | ff_hot | schematic | before | regulator_startup |
+| vtank settled after the bias starts (plan) | at most 2 us | 1.865 us | ss_cold | schematic | before | regulator_startup |
+| Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 0.72% | ss_cold, code 31 | extracted | after | load_step |
+| Core device voltage with en high through the ramp | at most 1.98 V | 1.886 V | ff_hot, code 0 | extracted | after | function |
+| vtank step at an enable or a disable (plan) | at most 5 mV | 2.88 mV | tt, code 0 | extracted | after | function |
+| Supply current with pd high, at typical | at most 1 uA | 0.003 uA | tt, code 31 | extracted | after | wake |
+| Supply current with pd high, every corner | at most 5 uA | 0.29 uA | ff_hot, code 31 | extracted | after | wake |
+| pd falling to 400 mVpp, two wakes a run | at most 5 us | 1.97 us | ss_cold, code 31 | extracted | after | wake |
+| Pair's steering gate from pd falling until ready, en high | at most 100 mV | 0.46 mV | ff_hot, code 31 | extracted | after | wake |
 
-signoff/crossings.toml holds the regulator loop and the vtank step at the
-crossings of the ranges (fast and hot at 1.62 V, and the passives against the
-transistors), and reads at least 56.5 degrees, 12.1 dB and at most 4.66 mV
-(ss and -40 C with low passives, code 0) in the same run. signoff/pair.toml
-and signoff/bank.toml end in SIGNOFF PASS, and every planted fault is
-caught. signoff/pending holds no row.
+The trim column reads "before" for rows that no trim touches: the bank, the
+regulator alone and the noise estimate run at the untrimmed reference or
+from a bench current. The last four rows are the project's own, for the
+power-down input. signoff/crossings.toml holds the regulator loop and the
+vtank step at the crossings of the ranges (fast and hot at 1.62 V, and the
+passives against the transistors), and reads at least 56.9 degrees,
+12.2 dB and at most 4.42 mV (ss and -40 C with low passives, code 0) in the
+same run. Each drawn cell's own configuration ends in SIGNOFF PASS, and
+every planted fault is caught. signoff/pending holds no row.
 
 The function bench also prints figures that hold no row. Over every corner
-and code, the tail current moves by 60 to 192 uA when it is steered into the
-pair and settles within 1% in 14 to 30 ns, the kick moves a drain by 0.41 to
-0.50 mV, and the drain's third harmonic is 0.038 to 0.086 of the fundamental
-at 87 to 161 degrees from three times the fundamental's phase (180 degrees
-flattens the top).
+and code, the filtered tail gate moves by 0.10 to 0.81 mV at the enable
+and the tail node by 43 to 100 mV, the pair then carries 2.71 to 2.92 mA,
+the kick moves a drain by 0.41 to 0.50 mV, and the drain's third harmonic
+is 0.034 to 0.078 of the fundamental at 85 to 160 degrees from three times
+the fundamental's phase (180 degrees flattens the top). The pair's current
+settles within 1% of its window mean in 14 to 30 ns in seven of the ten
+runs, while in three its cycle means still move by more than 1% until 249
+to 381 ns after the enable, which was not looked into further.
 
 ## Ports
 
@@ -154,8 +165,10 @@ The figures below are from the same `.ci/run` as the results.
 
 | Cell | Area | Wiring capacitance | Configuration |
 |---|---|---|---|
+| mirror | 18583 um2 | 1496 fF | signoff/mirror.toml |
 | pair | 1159 um2 | 191 fF | signoff/pair.toml |
 | bank | 35826 um2 | 1218 fF | signoff/bank.toml |
+| buffer | 864 um2 | 75 fF | signoff/buffer.toml |
 
 Each drawn cell has a configuration of kind analog that requires zero DRC
 errors in Magic and in the kit's KLayout deck, an LVS match by netgen and one
@@ -240,7 +253,7 @@ en low, after checking there that the bias has left its zero-current state
 mirror reference, and open the same settled window, which closes 200 ns
 after the enable. In a convergence run at tt (code 16, 1.62 V, outside CI),
 the frequency read to 200 ns and to 300 ns differed by 0.1 kHz, and every
-window of the CI run opened at most @@WINDOW@@ ns after its enable. Every transient bench
+settled window of the CI run opened at most 66.6 ns after its enable. Every transient bench
 prints the CPU time of its longest run. In tank-only transients at tt, run
 while the core was sized and not part of CI, a 10 ps step read the frequency
 0.18% below a 2 ps step and a 5 ps step 0.04% below. Both supply ends of the
@@ -274,15 +287,22 @@ regulator_phase_margin), one unit of bank bit 3 drawn on the bus of bit 2
 (caught by monotonic, and it moves the model's bank capacitances), and a
 search counter that wraps instead of saturating (caught by logic_bench).
 
-The `.ci/run` of the results above (commit 6d540d3, in a clean clone on the 8
-cores of this machine) took 68 minutes of wall time, with `make sweeps`
-running beside it for its first 50 minutes. The one before it, on the same
-circuits and benches except for the model bench's DC rejection window, ran
-alone in 56 minutes. Nearly all of the time is `signoff run` of
-signoff/guitank.toml, which aims at 30 minutes and misses it. The function
-bench's runs cost 7 to 11 minutes of CPU each, because each carries the whole
-power-up at a 10 ps step, and the model bench's rippled run 19 to 21 minutes,
-because it holds a whole period of the 1 MHz tone.
+The `.ci/run` of the results above (commit eb9f755, in a clean clone on the 8
+cores of this machine) took 34.7 minutes of wall
+time, against 56 to 68 minutes before and the 30 minutes that CI aims at.
+Three changes cut it: the function and wake benches run the fine 10 ps step
+only from 30 ns before the enable, continuing a coarse run of the power-up
+(its longest run went from 7 to 11 minutes of CPU to 3.2 to 5.3); the settled
+windows of pushing, coverage and the model close 200 ns after the enable
+instead of 300; and the runs that start from an operating point use ngspice's
+KLU solver, about a quarter faster on this circuit (the continued runs cannot
+use it, because KLU takes no .ic on some nodes). The configurations run side
+by side. What remains is the whole-circuit CPU. signoff
+dispatches the runs in the order of the locked rows, so the function bench's
+thirteen runs (with the crossings) and the model bench, whose rippled run
+holds a whole 1 MHz period, start after the pushing and coverage runs, and
+in that run the last function and wake runs ended 33 minutes after the
+first pushing run began.
 
 ## Layout of the repository
 
