@@ -122,8 +122,8 @@ def continuation(path):
     Every circuit node voltage becomes an .ic line and every inductor
     current an altered ic, for a run with uic, which would otherwise start
     every inductor at zero current.  ngspice takes no .ic on the body nodes
-    inside the transistor models (their names hold a #), which start at zero
-    and follow their terminals within picoseconds.
+    inside the transistor models (their names hold a #), so those start at
+    zero.
     """
     names, _, data = measure.read_raw(path)
     lines, alters = [], []

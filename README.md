@@ -235,9 +235,10 @@ vtank is within 1 mV and the drain amplitude within 1% of their final values
 and holds at least 200 cycles, and stress covers the coarse ramp and the fine
 run. The bench also prints the drain's third harmonic against the
 fundamental, the moves of the filtered tail gate and of the tail node at the
-enable, the pair's current and its settling (the dummy's current never
-leaves vtank, so the tail's own step is not read since the mirror is drawn),
-the vtank step at both enables and the kick.
+enable, the pair's current through the primary and its settling, the vtank
+step at both enables and the kick. The tail current itself is not read,
+because the tail device is now extracted, so no probe can name it, and the
+dummy's share never leaves vtank.
 
 The wake bench ramps the supply with pd and en high, lets pd fall at 2.5 us,
 raises it again 100 ns after the macro is ready, and lets it fall once more
