@@ -310,7 +310,7 @@ first pushing run began.
 | Folder | Contents |
 |---|---|
 | cir | one cell a file, the transformer model, the top level, estimated wire loads |
-| layout | Magic Tcl of the pair and the bank, and the plot script |
+| layout | Magic Tcl of the mirror, the pair, the bank and the buffer, and the plot script |
 | tb | ngspice decks, the whole-circuit fixture, the command benches and the logic testbench |
 | guitank | Python: tank equations, trim procedure, measurements, search, model characterisation and runs |
 | model | Verilog-A model, compiled by OpenVAF |
