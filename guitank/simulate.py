@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,16 +36,12 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation(\(s\)|s)? aborted|timestep
                      re.IGNORECASE | re.MULTILINE)
 
 
+# CPU seconds of each ngspice run of this process, read from that child's own resource usage
 CPU_SECONDS = {}
 
 
 class SimulationError(RuntimeError):
     pass
-
-
-def _child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def longest_run():
@@ -54,6 +50,13 @@ def longest_run():
         raise SimulationError("no simulation has run")
     name = max(CPU_SECONDS, key=CPU_SECONDS.get)
     return name, CPU_SECONDS[name]
+
+
+def total_cpu():
+    """CPU seconds of all ngspice runs of this process."""
+    if not CPU_SECONDS:
+        raise SimulationError("no simulation has run")
+    return sum(CPU_SECONDS.values())
 
 
 def environment():
@@ -83,14 +86,18 @@ def run(directory, name, text):
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
     deck.write_text(text)
-    before = _child_seconds()
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    CPU_SECONDS[name] = _child_seconds() - before
+    # waited for by its own pid, so that runs in parallel threads each get their own CPU time
+    with open(directory / f"{name}.out", "w") as console:
+        process = subprocess.Popen(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory,
+                                   stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    print(f"{name}: {CPU_SECONDS[name]:.1f} s of CPU", file=sys.stderr)
     output = log.read_text() if log.exists() else ""
-    if result.returncode != 0 or FAILURE.search(output):
+    if process.returncode != 0 or FAILURE.search(output):
         tail = "\n".join(output.splitlines()[-20:])
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+        raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}):\n{tail}")
     return output
 
 

@@ -29,6 +29,7 @@ def main():
     print(f"f_best_mhz = {seen[code] / 1e6:.3f}")
     print(f"code = {code}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_total_s = {simulate.total_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -90,6 +90,7 @@ def main():
     print(f"amplitude_drift_pct = {steady['amplitude_drift_pct']:.3f}")
     print(f"kick_mv = {kick * 1e3:.3f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_total_s = {simulate.total_cpu():.1f}")
 
 
 if __name__ == "__main__":

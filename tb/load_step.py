@@ -43,6 +43,7 @@ def main():
     print(f"dip_mv = {np.abs(deviation).max() * 1e3:.3f}")
     print(f"shift_mv = {(final - before) * 1e3:.4f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_total_s = {simulate.total_cpu():.1f}")
 
 
 if __name__ == "__main__":

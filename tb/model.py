@@ -226,6 +226,7 @@ def main():
         print(f"power_{block}_mw = {value * 1e3:.3f}")
     print(f"power_mw = {base['power'] * 1e3:.3f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_total_s = {simulate.total_cpu():.1f}")
 
 
 if __name__ == "__main__":

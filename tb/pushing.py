@@ -15,6 +15,7 @@ def main():
     code = simulate.integer_parameter("code")
     # the rows read both ends only, while the recorded curve sweeps more points between them
     points = simulate.integer_parameter("points", default=2)
+    step = simulate.integer_parameter("step_ps", default=10) * 1e-12
     if points < 2:
         raise simulate.SimulationError(f"pushing needs at least two supplies, not {points}")
     supplies = [round(LOW + (HIGH - LOW) * index / (points - 1), 4) for index in range(points)]
@@ -26,7 +27,7 @@ def main():
     for vsupply in supplies:
         name = f"pushing_{vsupply:.3f}".replace(".", "p")
         probes = ("headroom",) if vsupply == LOW else ()
-        waves = whole.settled(env, directory, name, vsupply, code, trim, probes=probes)
+        waves = whole.settled(env, directory, name, vsupply, code, trim, step=step, probes=probes)
         steady = whole.settled_oscillation(waves, whole.ENABLE, whole.SETTLED_STOP, vsupply, env["vref"], name)
         results[vsupply] = steady
         if probes:
@@ -50,6 +51,7 @@ def main():
     print(f"vtank_drift_mv = {max(low['vtank_drift_mv'], high['vtank_drift_mv']):.3f}")
     print(f"amplitude_drift_pct = {max(low['amplitude_drift_pct'], high['amplitude_drift_pct']):.3f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_total_s = {simulate.total_cpu():.1f}")
 
 
 if __name__ == "__main__":

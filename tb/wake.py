@@ -107,6 +107,7 @@ def main():
     print(f"steer_held_mv = {max(held) * 1e3:.3f}")
     print(f"stress_v = {stress:.4f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_total_s = {simulate.total_cpu():.1f}")
 
 
 if __name__ == "__main__":
