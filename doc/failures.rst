@@ -370,3 +370,95 @@ Wake check read the edges' thresholds
    measured the two thresholds rather than whether the core was held off.
    It now reads the highest steering gate voltage from pd falling until the
    fine run takes over, just before ready rises.
+
+CI over its CPU budget
+   A clean-clone ``.ci/run`` of commit 20233b9 took 51.1 minutes on the 8
+   cores of this machine and 372 core-minutes of CPU (user and system time
+   of every child, read by /usr/bin/time; other runs shared the machine for
+   part of it), so a machine of 2 cores would have needed over three hours
+   against CI's 120 minutes. Its ngspice runs, from the benches' own CPU
+   prints: function 93.9 core-minutes (13 fine runs of 310 to 460 s), pushing
+   92.1 (34 runs of 130 to 200 s), model 65.5 (the rippled run 461 to 513 s
+   a corner), coverage 41.1 (15 runs), load step 25.6 (six runs of 240 to
+   273 s) and wake 16.6. The bank bench read the kit's models again for each
+   of its 32 codes (alterparam and reset), about 90 s a run over 33 runs. The
+   CPU time of one run also grows with the number of runs beside it: a 20 ns
+   run of the whole circuit took 18 to 20 s of CPU alone and 22 to 28 s with
+   eight at once, and from 9 to 20 s alone at different times of the same
+   day, so every figure here is a reading, not a constant.
+
+   Each run was shortened where a convergence run showed that the figure it
+   gives moves by less than a tenth of its row's margin. Unless another run
+   is named, the figures below are from tb/convergence.py on the run folders
+   of that run of 20233b9: a shorter run at the same step is the first part
+   of the longer one, so each figure was read over the longer and the
+   shorter window of the same waveforms.
+
+   - Settled windows (pushing, coverage, the model's transistor runs) close
+     120 ns after the enable instead of 200 and need 100 whole cycles
+     instead of 200; the interpolated crossings still read the frequency to
+     a few parts in a million. Every pushing difference moved by at most
+     0.0019 MHz (a tenth of the margin is 0.19 MHz), every coverage
+     frequency by at most 0.024 MHz (3.5 MHz).
+   - The function bench disables the core 140 ns after the first enable
+     instead of 250 and stops 70 ns after the second instead of 120. Its
+     first window opened at most 83 ns after the enable, the swing held
+     400 mVpp at most 33 ns after an enable and the vtank step after the
+     second peaked at most 45 ns after it. Read over the shorter windows,
+     the frequency moved by at most 0.057 MHz, the power by 0.056 mW, the
+     swing by 37 mV (ss_cold, code 16, 1469 against 1506 mVpp), the swing
+     time not at all, and the vtank step by 0.019 mV. The earlier disable
+     is not a truncation: vtank still creeps up by about 0.35 mV between
+     140 and 250 ns, so the step at the second enable reads smaller, 2.010
+     against 2.125 mV at tt, code 16, and 0.984 against 1.062 mV at
+     ss_cold, code 31 (signoff sim of the function bench at each), less
+     than a tenth of the enable step's margin at those corners (0.29 mV)
+     but more than at the crossings (0.058 mV), whose row therefore keeps
+     the core on for 250 ns (first_on_ns = 250 in signoff/crossings.toml).
+   - The pushing bench runs at a 20 ps step instead of 10 ps. Both ends
+     share it, so its frequency offset cancels: with the 150 ns window,
+     ff_hot code 0 read 0.0756 MHz against 0.0741 MHz, and ss_cold code 31
+     0.0191 against 0.0168 MHz (signoff sim of the pushing bench at each).
+     Each cycle's swing is now the parabola's vertex through the highest
+     (lowest) sample and its neighbours, which reads within 0.03% at 18
+     samples a cycle, where the samples alone read up to 1.5% low and could
+     hold the settled window shut.
+   - The model bench took the 1 MHz tone from a whole period of a rippled
+     run of 1.2 us, read 1 us after its window opened, while vtank still
+     crept by about 0.1 mV, as much as the 50 uV tone. It now subtracts the
+     code-16 run, the same run without the tone, from the rippled one, so
+     that the settling drops out, and fits the tone over the settled
+     window alone; the DC rejection comes from a third run with the supply
+     moved by 0.1 V. At tt (signoff sim of the model bench), both runs read
+     to 1 us gave 45.35 dB at 1 MHz, 71.78 dB at DC and -75.26 dBc of
+     sidebands; read to 120 ns they gave 44.77 dB, 71.44 dB and -75.04 dBc
+     (a tenth of the margin is 3.5 dB), against 45.76 dB, 73.58 dB and
+     -75.40 dBc from the whole period of the earlier bench.
+   - The model's three runs on bench supplies stay at 10 ps: at 20 ps the
+     vtank sensitivity read 8.70 against 3.69 MHz/V and the sidebands
+     -68.74 against -75.04 dBc at tt, more than a tenth of the margin.
+   - The load step comes at 150 ns instead of 200, the run stops 300 ns
+     later instead of 400, and it runs at a 40 ps step instead of 20 ps.
+     Read to 500 ns with the step at 200 ns, the ringing ratio moved by at
+     most 0.85% (a tenth of the margin is 2.2%); at 40 ps it read 1.62%
+     against 1.56% at 20 ps at ss_cold, code 31, and 0.76% against 0.71% at
+     tt, code 0 (signoff sim of the load step bench at each).
+   - The coverage bench finds the code nearest the band centre from three
+     or four runs instead of five or six (see the README's verification
+     section); tests/test_search.py checks that it chooses the code of the
+     bit-by-bit search on 480 targets over three laws and on the three
+     banks of that run.
+   - The wake bench keeps the core on 70 ns after ready instead of 100; the
+     swing held 400 mVpp at most 34 ns after ready.
+   - The power-up run of the function bench stops at 3.5 us instead of 5;
+     the slowest corner settled 1.9 us into it.
+   - The continued runs use the KLU solver too. It takes no .ic on the
+     fixture's two supply nodes, which only voltage sources and an inductor
+     touch and which the sources hold anyway; without those two .ic lines,
+     a 20 ns continued run at tt, code 16, matched the sparse solver's within
+     7e-12 on every one of its 34 saved vectors.
+   - The bank bench sets the code by altering the five code sources, and
+     finds each code's peak on a 20 MHz grid before it reads it on the same
+     1 MHz grid over 61 points; every figure at tt and of samples 3, 4 and 9
+     under mismatch came out the same to every printed digit (signoff sim of
+     the bank bench at tt).

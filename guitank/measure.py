@@ -77,8 +77,12 @@ def rising_crossings(time, signal, start, stop, level=0.0):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency(time, signal, start, stop, minimum_cycles=200):
-    """Mean frequency over the whole cycles between the first and last rising crossing."""
+def frequency(time, signal, start, stop, minimum_cycles=100):
+    """Mean frequency over the whole cycles between the first and last rising crossing.
+
+    The crossings are interpolated, so 100 cycles of a 10 ps run read the
+    frequency to a few parts in a million.
+    """
     crossings = rising_crossings(time, signal, start, stop)
     cycles = len(crossings) - 1
     if cycles < minimum_cycles:
@@ -86,16 +90,41 @@ def frequency(time, signal, start, stop, minimum_cycles=200):
     return cycles / (crossings[-1] - crossings[0])
 
 
+def _vertex(time, signal, index):
+    """Extreme value of the parabola through a sample and its two neighbours, or the sample at an end."""
+    if index == 0 or index == len(signal) - 1:
+        return float(signal[index])
+    h0, h2 = time[index - 1] - time[index], time[index + 1] - time[index]
+    d0, d2 = signal[index - 1] - signal[index], signal[index + 1] - signal[index]
+    curvature = (d0 / h0 - d2 / h2) / (h0 - h2)
+    if curvature == 0:
+        return float(signal[index])
+    slope = d0 / h0 - curvature * h0
+    return float(signal[index] - slope**2 / (4 * curvature))
+
+
 def cycle_swings(time, signal, start, stop):
-    """Peak-to-peak of every whole cycle in the window, with the cycle start times."""
+    """Peak-to-peak of every whole cycle in the window, with the cycle start times.
+
+    Each peak is the vertex of a parabola through the highest (lowest) sample
+    and its neighbours, so that the swing does not depend on where the
+    samples fall: at 18 samples a cycle the samples alone read up to 1.5%
+    low, the vertex a few parts in a million.
+    """
     crossings = rising_crossings(time, signal, start, stop)
     if len(crossings) < 2:
         raise MeasurementError("no whole cycle in the window")
     time, signal = _window(time, signal, start, stop)
     swings = []
     for begin, end in zip(crossings[:-1], crossings[1:]):
-        inside = signal[(time >= begin) & (time <= end)]
-        swings.append(inside.max() - inside.min() if inside.size else 0.0)
+        first, last = np.searchsorted(time, begin, side="left"), np.searchsorted(time, end, side="right")
+        if last <= first:
+            swings.append(0.0)
+            continue
+        inside = signal[first:last]
+        high = _vertex(time, signal, first + int(np.argmax(inside)))
+        low = _vertex(time, signal, first + int(np.argmin(inside)))
+        swings.append(high - low)
     return crossings[:-1], np.asarray(swings)
 
 
@@ -274,6 +303,37 @@ def harmonic(time, signal, start, frequency, cycles, order):
         raise MeasurementError("too few points a cycle for this harmonic")
     phasor = np.exp(-2j * math.pi * order * frequency * time)
     return 2 * np.trapezoid(signal * phasor, time) / (time[-1] - time[0])
+
+
+def tone(time, signal, start, stop, frequency, drift=True):
+    """Complex amplitude of a tone of known frequency, fitted by least squares over a window.
+
+    The signal is taken as Re(c exp(j w t)), with drift as a + b t + Re(c exp(j w t)),
+    so that a window shorter than one period still separates the tone from
+    a level that creeps; c comes back, and a signal cos(w t + theta) gives
+    magnitude 1 and angle theta.  Without drift the window must hold a
+    twentieth of the period, with it a quarter.
+    """
+    if not frequency > 0:
+        raise MeasurementError("frequency must be positive")
+    if (stop - start) * frequency < (0.25 if drift else 0.05):
+        raise MeasurementError("the window holds too little of the tone's period")
+    time, signal = _window(time, signal, start, stop)
+    if time.size < 16:
+        raise MeasurementError("too few points to fit a tone")
+    # trapezoid weights, so that the fit weighs time evenly whatever the step
+    weights = np.zeros_like(time)
+    weights[1:] += np.diff(time) / 2
+    weights[:-1] += np.diff(time) / 2
+    phase = 2 * math.pi * frequency * time
+    middle = (time[0] + time[-1]) / 2
+    columns = [np.cos(phase), -np.sin(phase)]
+    if drift:
+        columns += [np.ones_like(time), time - middle]
+    design = np.column_stack(columns)
+    root = np.sqrt(weights)
+    solution, *_ = np.linalg.lstsq(design * root[:, None], signal * root, rcond=None)
+    return complex(solution[0], solution[1])
 
 
 def third_harmonic(time, signal, start, frequency, cycles):

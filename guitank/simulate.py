@@ -101,12 +101,10 @@ def run(directory, name, text):
     return output
 
 
-def whole_circuit(header, netlist, parameters, control, extra=(), klu=True):
+def whole_circuit(header, netlist, parameters, control, extra=()):
     """Deck of the whole circuit in its fixture, with .param lines and a control block."""
-    lines = ["guitank whole circuit", f".include {header}", f".include {netlist}"]
-    # klu is about a quarter faster, but takes no .ic on a node whose matrix entry it did not make
-    if klu:
-        lines.append(".option klu")
+    # klu is a quarter faster than the sparse solver, but takes no .ic on a node whose matrix entry it did not make
+    lines = ["guitank whole circuit", f".include {header}", f".include {netlist}", ".option klu"]
     lines += [f".include {ROOT / path}" for path in TOP_LEVEL]
     lines += [f".param {key}={value}" for key, value in parameters.items()]
     lines += list(extra)

@@ -9,7 +9,8 @@ from guitank import measure, simulate, trim
 STEP = 10e-12
 RAMP = 200e-9
 COARSE_STEP = 1e-9
-COARSE_STOP = 5e-6
+# the slowest corner settled 1.9 us into the power-up, and the last 0.5 us must show vtank still
+COARSE_STOP = 3.5e-6
 EDGE = 100e-12
 THRESHOLD = 0.4
 SETTLED_VOLTS = 1e-3
@@ -27,14 +28,18 @@ KICK = 40e-6
 # a fine run takes over from a coarse one this long before an enable
 HANDOVER_LEAD = 30e-9
 
-# settled runs enable shortly after the operating point
+# settled runs enable shortly after the operating point; their window opened at most 67 ns after the enable
+# when read to 200 ns, and 120 ns leaves it more than the 100 cycles that the frequency needs
+# (doc/failures.rst gives the convergence runs of these lengths)
 ENABLE = 2e-9
-SETTLED_STOP = 200e-9
+SETTLED_STOP = 120e-9
 
-# function run, counted from the enable that follows the power-up
-FIRST_ON = 250e-9
+# function run, counted from the enable that follows the power-up: the first window opened at most 83 ns
+# after the enable when read to 250 ns, the swing held 400 mVpp at most 33 ns after an enable, and the
+# vtank step after the second enable peaked at most 45 ns after it
+FIRST_ON = 140e-9
 OFF = 30e-9
-SECOND_ON = 120e-9
+SECOND_ON = 70e-9
 
 BIAS_STARTED_UA = 50.0
 FILTER_MATCH_MV = 1.0
@@ -53,6 +58,9 @@ OPERATING_CHECKS = {
     "op_itest_ua": "i(vtester) * 1e6",
     "op_filter_mv": "(v(xguitank.xmirror.filtered) - v(xguitank.itail)) * 1e3",
 }
+
+# nodes of the fixture that only the supply's voltage sources and its inductor touch
+HELD_NODES = {"v(rail_source)", "v(rail)"}
 
 # ports of the top level keep the fixture's names, inner nets carry the instance name
 TOP_PORTS = {"vdd", "vref", "en", "itest", "outp", "outn"}
@@ -123,12 +131,14 @@ def continuation(path):
     current an altered ic, for a run with uic, which would otherwise start
     every inductor at zero current.  ngspice takes no .ic on the body nodes
     inside the transistor models (their names hold a #), so those start at
-    zero.
+    zero.  The fixture's supply nodes are held by their sources, and the KLU
+    solver takes no .ic there, because no device puts an entry on their
+    matrix diagonal.
     """
     names, _, data = measure.read_raw(path)
     lines, alters = [], []
     for name, value in zip(names, data[-1]):
-        if "#" in name:
+        if "#" in name or name in HELD_NODES:
             continue
         if name.startswith("v(") and name.endswith(")"):
             lines.append(f".ic {name}={value:.12g}")
@@ -182,7 +192,7 @@ def transient(env, directory, name, vsupply, code, trim_code, sources, stop, ste
         sources = [*sources, *initial["lines"]]
     deck = simulate.whole_circuit(env["header"], env["netlist"],
                                   {key: f"{value:.6g}" for key, value in values.items()}, control,
-                                  extra=sources, klu=not initial)
+                                  extra=sources)
     output = simulate.run(directory, name, deck)
     names = ["out", "isupply", "ireference", "vtank", "ready", "paircurrent"] + STRESS_NODES + list(probes)
     columns = measure.read_vectors(directory / data, names)

@@ -25,14 +25,32 @@ setplot const
 let cdiff = vector(32)
 let fpeak = vector(32)
 let omega = 2*pi*2.44e9
+* the code sources are altered in place: alterparam and reset would read the kit's models again for every code
+let vbit = @vsupply[dc]
 let k = 0
 while k < 32
-  alterparam code = $&k
-  reset
+  let bit = vbit*(floor(k/1) - 2*floor(k/2))
+  alter vcode0 dc = $&bit
+  let bit = vbit*(floor(k/2) - 2*floor(k/4))
+  alter vcode1 dc = $&bit
+  let bit = vbit*(floor(k/4) - 2*floor(k/8))
+  alter vcode2 dc = $&bit
+  let bit = vbit*(floor(k/8) - 2*floor(k/16))
+  alter vcode3 dc = $&bit
+  let bit = vbit*(floor(k/16) - 2*floor(k/32))
+  alter vcode4 dc = $&bit
   ac lin 1 2.44e9 2.44e9
   let y = -i(vdrivep)/(v(tankp)-v(tankn))
   let cdiff[k] = imag(y)/omega
-  ac lin 1201 2.0e9 3.2e9
+  * the peak is found on a 20 MHz grid, then read on the 1 MHz grid from 2.0 GHz over 61 points about it,
+  * the same points that a 1201-point sweep from 2.0 to 3.2 GHz would take there, at a twelfth of the points
+  ac lin 61 2.0e9 3.2e9
+  let z = mag(v(drainp)-v(drainn))
+  let slope = deriv(z)
+  meas ac fcoarse when slope=0 fall=1
+  let fstart = 2.0e9 + 1e6*(floor((fcoarse - 2.0e9)/1e6) - 30)
+  let fstop = fstart + 60e6
+  ac lin 61 $&fstart $&fstop
   let z = mag(v(drainp)-v(drainn))
   let slope = deriv(z)
   meas ac fmax when slope=0 fall=1

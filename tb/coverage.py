@@ -1,4 +1,4 @@
-"""Search of the code nearest the band centre on the transistors, after trim."""
+"""Code nearest the band centre on the transistors, after trim, as the search logic chooses it."""
 
 import sys
 from pathlib import Path
@@ -23,7 +23,8 @@ def main():
         print(f"corner {env['corner']}, code {code}: {value / 1e6:.3f} MHz", file=sys.stderr)
         return value
 
-    code, seen = search.search(frequency, TARGET)
+    # the code that the search logic's bit-by-bit search chooses, from three or four runs instead of five or six
+    code, seen = search.nearest(frequency, TARGET)
     name, seconds = simulate.longest_run()
     print(f"searched code {code} after {len(seen)} runs, longest run {name}", file=sys.stderr)
     print(f"f_best_mhz = {seen[code] / 1e6:.3f}")

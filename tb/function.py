@@ -14,6 +14,11 @@ def main():
     env = simulate.environment()
     code = simulate.integer_parameter("code")
     early = simulate.integer_parameter("early", default=0)
+    # vtank still creeps after the first window opens, and the step at the second enable grows with the time on,
+    # so a row with a thin margin may hold the core on for longer (doc/failures.rst)
+    first_on = simulate.integer_parameter("first_on_ns", default=round(whole.FIRST_ON * 1e9)) / 1e9
+    if first_on < whole.FIRST_ON:
+        raise simulate.SimulationError(f"first_on_ns must be at least {whole.FIRST_ON * 1e9:.0f}")
     directory = env["directory"]
     vsupply = env["vdd"]
 
@@ -27,7 +32,7 @@ def main():
     print(f"power-up: ready at {ready * 1e6:.3f} us, vtank within 0.8 mV at {settle * 1e6:.3f} us", file=sys.stderr)
     first = max(settle, ready) + 10e-9
     kicked = (ready if early else first) + whole.KICK_DELAY
-    disable = first + whole.FIRST_ON
+    disable = first + first_on
     second = disable + whole.OFF
     stop = second + whole.SECOND_ON
     edges = [disable, second] if early else [first, disable, second]

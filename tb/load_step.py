@@ -10,9 +10,10 @@ import numpy as np  # noqa: E402
 from guitank import measure, reference, simulate, whole  # noqa: E402
 
 LOAD = 100e-6
-START = 200e-9
-STOP = 600e-9
-STEP = 20e-12
+# the window before the step opened at most 68 ns after the enable; 300 ns after the step hold the ringing,
+# and the final level, read over their last fifth, moved the ratio by less than 0.9% against 400 ns
+START = 150e-9
+STOP = 450e-9
 
 
 def main():
@@ -21,9 +22,10 @@ def main():
     directory = env["directory"]
     trim, _ = reference.trim_reference(env, directory)
 
-    # the loop only sees the carrier as a load, so a 20 ps step serves
+    # the loop only sees the carrier as a load, so a 40 ps step serves (doc/failures.rst gives the convergence run)
+    step = simulate.integer_parameter("step_ps", default=40) * 1e-12
     load = whole.pwl("iload", "xguitank.vtank 0", [(0, 0), (START, 0), (START + 1e-9, LOAD)])
-    waves = whole.settled(env, directory, "load_step", env["vdd"], code, trim, stop=STOP, step=STEP,
+    waves = whole.settled(env, directory, "load_step", env["vdd"], code, trim, stop=STOP, step=step,
                           sources=[load])
     time = waves["time"]
     opened, _ = whole.window(waves, whole.ENABLE, START)

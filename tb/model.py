@@ -21,21 +21,16 @@ JOBS = 3
 # the supply offset of the rejection run points into the range, so every corner stays inside 1.62 to 1.98 V
 OFFSET = 0.1
 
-# one whole tone period after the window opens, at twice the usual step because only vtank is read there
-RIPPLE_STOP = whole.SETTLED_STOP + 1 / TONE
-RIPPLE_STEP = 2 * whole.STEP
+# the rippled run is the check code's run with the tone added, so that their difference holds the tone's response
+# alone, free of the enable's settling; a tone_ns parameter lengthens both for a convergence run outside CI
 
 
-def oscillating(env, directory, name, code, trim, vsupply=None, ripple=0.0, stop=whole.SETTLED_STOP,
-                step=whole.STEP):
+def oscillating(env, directory, name, code, trim, vsupply=None, ripple=0.0, stop=whole.SETTLED_STOP):
     """Whole circuit from its operating point, measured over its settled window."""
     vsupply = env["vdd"] if vsupply is None else vsupply
-    waves = whole.settled(env, directory, name, vsupply, code, trim, stop=stop, step=step, probes=("supply",),
-                          ripple=ripple)
+    waves = whole.settled(env, directory, name, vsupply, code, trim, stop=stop, probes=("supply",), ripple=ripple)
     steady = whole.settled_oscillation(waves, whole.ENABLE, stop, vsupply, env["vref"], name)
-    start = steady["start"] if not ripple else stop - 1 / TONE
-    if start < steady["start"]:
-        raise measure.MeasurementError(f"{name}: the settled window is shorter than one tone period")
+    start = steady["start"]
     time = waves["time"]
     gate = waves["gatep"] - waves["gaten"]
     result = {
@@ -48,33 +43,39 @@ def oscillating(env, directory, name, code, trim, vsupply=None, ripple=0.0, stop
         "tail": measure.mean(time, waves["paircurrent"], start, stop),
         "delay": measure.delay(time, gate, waves["out"], start, stop),
     }
-    if ripple:
-        result["vtank_tone"] = measure.harmonic(time, waves["vtank"], start, TONE, 1, 1)
-        result["supply_tone"] = measure.harmonic(time, waves["supply"], start, TONE, 1, 1)
     result["start"] = steady["start"]
     result["waves"] = {key: waves[key] for key in ("time", "vtank", "supply")}
     return result
 
 
-def offset_rejection(base, rippled):
+def offset_rejection(base, moved):
     """vtank against the supply at DC, over the window that both runs share.
 
     vtank still creeps by tens of microvolts after the window opens, so both
-    runs are read over the same time from the enable, with the tone taken
-    out of the rippled run.
+    runs are read over the same time from the enable.
+    """
+    start = max(base["start"], moved["start"])
+    vtank, supply, vtank_moved, supply_moved = (
+        measure.mean(result["waves"]["time"], result["waves"][key], start, whole.SETTLED_STOP)
+        for result in (base, moved) for key in ("vtank", "supply"))
+    return (vtank_moved - vtank) / (supply_moved - supply)
+
+
+def tone_rejection(base, rippled):
+    """vtank's tone against the supply's, from the rippled run less the same run without the tone.
+
+    The enable's settling of vtank is the same in both runs and drops out of
+    the difference, so the tone is fitted over the settled window alone,
+    a tenth of its period at 150 ns, with no level or slope of its own.
     """
     start = max(base["start"], rippled["start"])
-    levels = []
-    for result in (base, rippled):
-        waves = result["waves"]
-        time = waves["time"]
-        for key in ("vtank", "supply"):
-            signal = waves[key]
-            if f"{key}_tone" in result:
-                signal = signal - np.real(result[f"{key}_tone"] * np.exp(2j * math.pi * TONE * time))
-            levels.append(measure.mean(time, signal, start, whole.SETTLED_STOP))
-    vtank, supply, vtank_rippled, supply_rippled = levels
-    return (vtank_rippled - vtank) / (supply_rippled - supply)
+    time = rippled["waves"]["time"]
+    stop = float(min(time[-1], base["waves"]["time"][-1]))
+    tones = {}
+    for key in ("vtank", "supply"):
+        difference = rippled["waves"][key] - np.interp(time, base["waves"]["time"], base["waves"][key])
+        tones[key] = measure.tone(time, difference, start, stop, TONE, drift=False)
+    return abs(tones["vtank"]) / abs(tones["supply"])
 
 
 def path_run(env, directory, name, trim, settings):
@@ -114,12 +115,16 @@ def main():
     print(f"tail: {tail_a_per_v * 1e6:.3f} uA/V of bias supply, filter corner {tail_corner_hz / 1e3:.1f} kHz, "
           f"{share:.3f} of the bias passes it", file=sys.stderr)
 
-    # transistor runs: the two fitted codes, the check code and the rippled supply, then the paths about the check
+    # transistor runs: the two fitted codes, the check code, the moved and the rippled supply, then the paths
     offset = OFFSET if vsupply < 1.8 + 1e-9 else -OFFSET
+    tone_stop = simulate.integer_parameter("tone_ns", default=round(whole.SETTLED_STOP * 1e9)) / 1e9
+    if tone_stop < whole.SETTLED_STOP:
+        raise measure.MeasurementError(f"tone_ns must be at least {whole.SETTLED_STOP * 1e9:.0f}")
     with ThreadPoolExecutor(JOBS) as pool:
-        check = pool.submit(oscillating, env, directory, "model_code16", CHECK_CODE, trim)
-        rippled = pool.submit(oscillating, env, directory, "model_ripple", CHECK_CODE, trim,
-                              vsupply + offset, RIPPLE, RIPPLE_STOP, RIPPLE_STEP)
+        check = pool.submit(oscillating, env, directory, "model_code16", CHECK_CODE, trim, stop=tone_stop)
+        rippled = pool.submit(oscillating, env, directory, "model_ripple", CHECK_CODE, trim, ripple=RIPPLE,
+                              stop=tone_stop)
+        moved_supply = pool.submit(oscillating, env, directory, "model_offset", CHECK_CODE, trim, vsupply + offset)
         fitted = {code: pool.submit(oscillating, env, directory, f"model_code{code}", code, trim)
                   for code in FITTED_CODES}
         base = check.result()
@@ -138,6 +143,7 @@ def main():
         moved = {case: future.result() for case, future in moved.items()}
         fitted = {code: future.result() for code, future in fitted.items()}
         rippled = rippled.result()
+        moved_supply = moved_supply.result()
     for case, result in moved.items():
         report(f"bench supplies, {case}", result)
     buffer_capacitance, buffer_delay = characterise.buffer_sensitivity(
@@ -148,8 +154,8 @@ def main():
         report(f"code {code}", result)
 
     # rejection with the core oscillating
-    rejection_dc = offset_rejection(base, rippled)
-    rejection_tone = abs(rippled["vtank_tone"]) / abs(rippled["supply_tone"])
+    rejection_dc = offset_rejection(base, moved_supply)
+    rejection_tone = tone_rejection(base, rippled)
     print(f"rejection with the core oscillating: {-20 * math.log10(abs(rejection_dc)):.1f} dB at DC, "
           f"{-20 * math.log10(rejection_tone):.1f} dB at 1 MHz, from {offset:+.2f} V and 10 mV at 1 MHz on the "
           f"supply", file=sys.stderr)

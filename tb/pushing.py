@@ -15,7 +15,8 @@ def main():
     code = simulate.integer_parameter("code")
     # the rows read both ends only, while the recorded curve sweeps more points between them
     points = simulate.integer_parameter("points", default=2)
-    step = simulate.integer_parameter("step_ps", default=10) * 1e-12
+    # both ends share the step, so its offset of the frequency cancels in their difference (doc/failures.rst)
+    step = simulate.integer_parameter("step_ps", default=20) * 1e-12
     if points < 2:
         raise simulate.SimulationError(f"pushing needs at least two supplies, not {points}")
     supplies = [round(LOW + (HIGH - LOW) * index / (points - 1), 4) for index in range(points)]

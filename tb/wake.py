@@ -18,8 +18,9 @@ KEEP = READ + 50e-9
 # coarse run of the same wake with en low, long enough for the slowest corner to become ready
 COARSE_WAKE = 6e-6
 
-# oscillation kept after the macro is ready, and the kicks that start the core
-ON = 100e-9
+# oscillation kept after the macro is ready, and the kicks that start the core; the swing reached 400 mVpp
+# at most 34 ns after ready
+ON = 70e-9
 KICKS = (3e-9, 20e-9)
 
 # the fine run of the first wake goes on past pd rising, to see the core stop

@@ -227,12 +227,13 @@ before the enable (before ready, with en high through the ramp) and
 continues a coarse run of the same sources from its last point: every node
 voltage and inductor current is handed over with uic, and no operating point
 is solved between the ramp and the enable. The bench checks vtank within
-1 mV of its settled level at the enable. The core is disabled after 250 ns
-and enabled again after 30 ns. Each enable kicks one drain with 0.8 fC, about
+1 mV of its settled level at the enable. The core is disabled after 140 ns
+(250 ns for the enable step at the crossings, whose margin is thinner) and
+enabled again after 30 ns, and the run ends 70 ns later. Each enable kicks one drain with 0.8 fC, about
 0.5 mV. The swing time runs from the enable edge until 400 mVpp is reached
 and held. Frequency, swing and power are read in a window that opens once
 vtank is within 1 mV and the drain amplitude within 1% of their final values
-and holds at least 200 cycles, and stress covers the coarse ramp and the fine
+and holds at least 100 cycles, and stress covers the coarse ramp and the fine
 run. The bench also prints the drain's third harmonic against the
 fundamental, the moves of the filtered tail gate and of the tail node at the
 enable, the pair's current through the primary and its settling, the vtank
@@ -241,7 +242,7 @@ because the tail device is now extracted, so no probe can name it, and the
 dummy's share never leaves vtank.
 
 The wake bench ramps the supply with pd and en high, lets pd fall at 2.5 us,
-raises it again 100 ns after the macro is ready, and lets it fall once more
+raises it again 70 ns after the macro is ready, and lets it fall once more
 2.5 us later. The power-down currents from vdd and vref are averaged over the
 last 0.5 us of each power-down, the steering gate of the pair is read from
 pd falling until ready, and the swing time from pd falling to 400 mVpp. As
@@ -251,21 +252,32 @@ continues a coarse run of the whole sequence.
 Pushing, coverage and the load step start from a solved operating point with
 en low, after checking there that the bias has left its zero-current state
 (itest above 50 uA) and that the filtered tail gate is within 1 mV of its
-mirror reference, and open the same settled window, which closes 200 ns
-after the enable. In a convergence run at tt (code 16, 1.62 V, outside CI),
-the frequency read to 200 ns and to 300 ns differed by 0.1 kHz, and every
-settled window of the CI run opened at most 66.6 ns after its enable. Every transient bench
-prints the CPU time of its longest run. In tank-only transients at tt, run
-while the core was sized and not part of CI, a 10 ps step read the frequency
-0.18% below a 2 ps step and a 5 ps step 0.04% below. Both supply ends of the
-pushing bench use the same step, so this offset cancels in its difference.
+mirror reference, and open the same settled window, which closes 120 ns
+after the enable. Every transient bench prints the CPU time of each run and
+their total. In tank-only transients at tt, run while the core was sized and
+not part of CI, a 10 ps step read the frequency 0.18% below a 2 ps step and a
+5 ps step 0.04% below. The pushing bench runs at a 20 ps step, which reads
+the frequency about 0.6% low, and both of its supply ends use the same step,
+so the offset cancels in their difference. The coverage bench runs code 16
+and a code 8 away towards the target, takes the code where 1/f^2, which
+grows about linearly with the bank's capacitance, meets the target, and runs
+code by code from there until two adjacent codes bracket the band centre;
+on a bank whose frequency falls with every code this is the code that the
+search logic's bit-by-bit search chooses, in three or four runs instead of
+five or six. doc/failures.rst ("CI over its CPU budget") gives the
+convergence runs of these and the other shortened runs.
 
 The model bench (tb/model.py) characterises the Verilog-A model at the corner
 it runs at and prints the three rows that the specification gives the model.
-It runs seven whole-circuit transients a corner (codes 0, 16 and 31, a
-rippled supply, and three with every block on its own bench supply) and a
-short run of the buffer alone, besides small-signal and operating-point runs
-of the bank, the bias and the tail filter. It then compares the model with
+It runs eight whole-circuit transients a corner (codes 0, 16 and 31, the
+supply moved by 0.1 V, the supply rippled by 10 mV at 1 MHz, and three with
+every block on its own bench supply) and a short run of the buffer alone,
+besides small-signal and operating-point runs of the bank, the bias and the
+tail filter. The rejection at DC is vtank's move against the supply's
+between the code-16 run and the moved one; the rejection at 1 MHz is the
+tone fitted to the rippled run less the code-16 run, the same run without
+the tone, so that the enable's settling drops out and a tenth of the tone's
+period serves. It then compares the model with
 the transistor run at code 16, runs rtl/search.sv around the model by d_cosim
 under Icarus for the trimmed code, and puts 10 mV at 1 MHz on the model's
 supply for the sidebands. doc/datasheet.rst gives the model's equations.
