@@ -21,12 +21,16 @@ build/model/guitank.osdi: model/guitank.va
 layout:
 	$(MAKE) -C layout
 
-# the configurations run side by side, because the small ones would otherwise wait for the whole circuit
+# The configurations run one after another, each on half of the cores and at least two: on this machine
+# each run took 1.4 to 2 times the CPU with every core busy, for about 1.4 times the throughput of half
+# of them (doc/failures.rst, "CI over its CPU budget"), and CI's budget is counted in CPU.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); half=$$(( (cores + 1) / 2 )); echo $$(( half < 2 ? 2 : half )))
+
 signoff: layout
-	$(MAKE) -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+	$(MAKE) -k --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
 signoff-%:
-	signoff run signoff/$*.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/$*.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -305,19 +305,17 @@ def harmonic(time, signal, start, frequency, cycles, order):
     return 2 * np.trapezoid(signal * phasor, time) / (time[-1] - time[0])
 
 
-def tone(time, signal, start, stop, frequency, drift=True):
+def tone(time, signal, start, stop, frequency):
     """Complex amplitude of a tone of known frequency, fitted by least squares over a window.
 
-    The signal is taken as Re(c exp(j w t)), with drift as a + b t + Re(c exp(j w t)),
-    so that a window shorter than one period still separates the tone from
-    a level that creeps; c comes back, and a signal cos(w t + theta) gives
-    magnitude 1 and angle theta.  Without drift the window must hold a
-    twentieth of the period, with it a quarter.
+    The signal is taken as Re(c exp(j w t)) alone, with no level of its
+    own, so a window of a twentieth of the period or more serves; c comes
+    back, and a signal cos(w t + theta) gives magnitude 1 and angle theta.
     """
     if not frequency > 0:
         raise MeasurementError("frequency must be positive")
-    if (stop - start) * frequency < (0.25 if drift else 0.05):
-        raise MeasurementError("the window holds too little of the tone's period")
+    if (stop - start) * frequency < 0.05:
+        raise MeasurementError("the window holds less than a twentieth of the tone's period")
     time, signal = _window(time, signal, start, stop)
     if time.size < 16:
         raise MeasurementError("too few points to fit a tone")
@@ -326,11 +324,7 @@ def tone(time, signal, start, stop, frequency, drift=True):
     weights[1:] += np.diff(time) / 2
     weights[:-1] += np.diff(time) / 2
     phase = 2 * math.pi * frequency * time
-    middle = (time[0] + time[-1]) / 2
-    columns = [np.cos(phase), -np.sin(phase)]
-    if drift:
-        columns += [np.ones_like(time), time - middle]
-    design = np.column_stack(columns)
+    design = np.column_stack([np.cos(phase), -np.sin(phase)])
     root = np.sqrt(weights)
     solution, *_ = np.linalg.lstsq(design * root[:, None], signal * root, rcond=None)
     return complex(solution[0], solution[1])

@@ -9,7 +9,7 @@ from guitank import measure, simulate, trim
 STEP = 10e-12
 RAMP = 200e-9
 COARSE_STEP = 1e-9
-# the slowest corner settled 1.9 us into the power-up, and the last 0.5 us must show vtank still
+# the slowest corner settled 1.9 us into the power-up, and its last 0.5 us must find vtank still
 COARSE_STOP = 3.5e-6
 EDGE = 100e-12
 THRESHOLD = 0.4

@@ -3,13 +3,13 @@
     python3 tb/convergence.py BUILD [BENCH ...]
     python3 tb/convergence.py --compare OLD NEW
 
-
 BUILD holds the run folders of a `signoff run` made at the longer settings
 (build/signoff after `make check` at those settings).  A shorter run at the
 same step is the first part of the longer one, so each figure is read twice
 from the same waveforms: over the longer window that the run holds and over
-the shorter one that the benches now use.  The moved disable of the
-function bench is not a truncation; its first window and its second enable
+the shorter one that the benches now use (for the load step, 300 ns after
+the step against 400 ns, with the step where the run has it).  The moved
+disable of the function bench is not a truncation; its first window and its second enable
 are read apart here, and the whole run is compared row by row with the next
 clean-clone run.  With --compare, every value of every row in the
 spec/values.csv of each configuration under OLD is set against the same
@@ -19,7 +19,6 @@ records its output.
 """
 
 import csv
-import json
 import math
 import re
 import sys
@@ -28,16 +27,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np  # noqa: E402
-
-from guitank import measure, model, whole  # noqa: E402
+from guitank import measure, whole  # noqa: E402
 
 # the settings that the benches used before the shorter runs
 LONG_SETTLED_STOP = 200e-9
 LONG_FIRST_ON = 250e-9
 LONG_SECOND_ON = 120e-9
-TONE = 1e6
-RIPPLE_STOP = 450e-9
+LONG_LOAD_START = 200e-9
+LONG_LOAD_STOP = 600e-9
 
 BASE = ["out", "isupply", "ireference", "vtank", "ready", "paircurrent"] + whole.STRESS_NODES
 
@@ -115,49 +112,19 @@ def function(folder, vdd, vref):
     return figures
 
 
-def ripple(folder, vdd, vref):
-    """Rejection at 1 MHz and at DC: one whole tone period against the fit over the shorter run's window."""
-    rippled = waves(folder / "model_ripple.raw", ("supply",))
-    base = waves(folder / "model_code16.raw", ("supply",))
-    time, stop = rippled["time"], float(rippled["time"][-1])
-    offset = 0.1 if vdd < 1.8 + 1e-9 else -0.1
-    opened = quiet(whole.settled_oscillation, rippled, whole.ENABLE, stop, vdd + offset, vref, "ripple")["start"]
-    short = quiet(whole.settled_oscillation, rippled, whole.ENABLE, RIPPLE_STOP, vdd + offset, vref,
-                  "ripple")["start"]
-    base_start = quiet(whole.settled_oscillation, base, whole.ENABLE, LONG_SETTLED_STOP, vdd, vref, "base")["start"]
-    if stop - 1 / TONE < opened:
-        raise measure.MeasurementError(f"{folder}: the rippled run holds no whole tone period after its window")
-    tones = {
-        "long": {key: measure.harmonic(time, rippled[key], stop - 1 / TONE, TONE, 1, 1) for key in ("vtank", "supply")},
-        "short": {key: measure.tone(time, rippled[key], short, RIPPLE_STOP, TONE) for key in ("vtank", "supply")},
-    }
-    figures = {"rejection_1mhz_db": [], "rejection_dc_db": [], "window_ns": [(opened - whole.ENABLE) * 1e9,
-                                                                              (short - whole.ENABLE) * 1e9]}
-    for case, read in tones.items():
-        start = max(base_start, opened if case == "long" else short)
-        levels = []
-        for run in (base, rippled):
-            for key in ("vtank", "supply"):
-                signal = run[key]
-                if run is rippled:
-                    signal = signal - np.real(read[key] * np.exp(2j * math.pi * TONE * run["time"]))
-                levels.append(measure.mean(run["time"], signal, start, LONG_SETTLED_STOP))
-        dc = (levels[2] - levels[0]) / (levels[3] - levels[1])
-        figures["rejection_1mhz_db"].append(-20 * math.log10(abs(read["vtank"]) / abs(read["supply"])))
-        figures["rejection_dc_db"].append(-20 * math.log10(abs(dc)))
-        figures.setdefault("_parameters", []).append((dc, abs(read["vtank"]) / abs(read["supply"])))
-    return figures
-
-
-def sidebands(folder, figures):
-    """The model's sidebands with the rejection of each reading, from the model parameters of that run."""
-    parameters = json.loads((folder / "model.json").read_text())
-    values = []
-    for dc, tone in figures.pop("_parameters"):
-        changed = dict(parameters, rejection_dc=dc,
-                       rejection_zero_hz=TONE / math.sqrt((tone / abs(dc))**2 - 1))
-        values.append(model.sideband(changed, 16, folder / "convergence"))
-    figures["sideband_dbc"] = values
+def load_step(folder, vdd, vref):
+    """Ringing ratio with the final level read over the last fifth of 300 ns after the step, against 400 ns."""
+    run = waves(folder / "load_step.raw")
+    time = run["time"]
+    opened, _ = quiet(whole.window, run, whole.ENABLE, LONG_LOAD_START)
+    ratios = []
+    for stop in (LONG_LOAD_STOP, LONG_LOAD_START + 300e-9):
+        crossings = measure.rising_crossings(time, run["drainp"] - run["drainn"], opened, stop)
+        means = measure.cycle_means(time, run["vtank"], crossings)
+        begins = crossings[:-1]
+        final = means[begins >= stop - 0.2 * (stop - LONG_LOAD_START)].mean()
+        ratios.append(measure.ringing(means[begins >= LONG_LOAD_START] - final) * 100)
+    return {"overshoot_pct": ratios}
 
 
 def limits(root):
@@ -189,6 +156,13 @@ def compare(old_build, new_build):
     """Each row's largest change against the smallest tenth of its margins; True when every change is inside."""
     bounds = limits(Path(__file__).resolve().parent.parent)
     old, new = values(old_build), values(new_build)
+    # a place that the new run reads with a parameter added (first_on_ns at the crossings) is the same place
+    for key in [key for key in new if key not in old]:
+        tokens = set(key[2].split())
+        matches = [place for place in old if place[:2] == key[:2] and place not in new
+                   and set(place[2].split()) < tokens]
+        if len(matches) == 1:
+            new[matches[0]] = new.pop(key)
     missing = sorted(set(old) ^ set(new))
     for key in missing:
         print(f"{key[0]} {key[1]} at {key[2]}: only in {'the old' if key in old else 'the new'} run")
@@ -207,8 +181,9 @@ def compare(old_build, new_build):
                 tenths.append(min(margins) / 10)
         change, where, before, after = max(changes)
         tenth = min(tenths) if tenths else math.inf
-        verdict = "inside" if change < tenth else "OUTSIDE"
-        inside &= change < tenth
+        within = change == 0 or change < tenth
+        verdict = "inside" if within else "OUTSIDE"
+        inside &= within
         print(f"{configuration} {row}: largest change {change:.4g} at {where} ({before:.5g} to {after:.5g}), "
               f"least tenth of margin {tenth:.4g}: {verdict}")
     return inside
@@ -222,7 +197,7 @@ def main():
     if len(sys.argv) < 2:
         raise SystemExit("usage: convergence.py BUILD [BENCH ...]")
     build = Path(sys.argv[1])
-    benches = sys.argv[2:] or ["pushing", "coverage", "function", "model"]
+    benches = sys.argv[2:] or ["pushing", "coverage", "function", "load_step"]
     corners = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98, "ff_hot_low_supply": 1.62,
                "ss_cold_passives_low": 1.62, "ff_hot_passives_high": 1.98}
     found = 0
@@ -240,15 +215,13 @@ def main():
         elif bench == "function":
             figures = function(folder, vdd, vref)
         else:
-            figures = ripple(folder, vdd, vref)
-            (folder / "convergence").mkdir(exist_ok=True)
-            sidebands(folder, figures)
+            figures = load_step(folder, vdd, vref)
         found += 1
         for key, (long, short) in figures.items():
             print(f"{folder.parent.parent.parent.name} {bench} {folder.name} {key}: {long:.4f} long, "
                   f"{short:.4f} short, {short - long:+.4f}")
     if not found:
-        raise SystemExit(f"no run folder of pushing, coverage, function or model under {build}")
+        raise SystemExit(f"no run folder of {', '.join(benches)} under {build}")
 
 
 if __name__ == "__main__":

@@ -16,13 +16,12 @@ CHECK_CODE = 16
 TARGET_HZ = 2.44e9
 RIPPLE = 10e-3
 TONE = 1e6
-JOBS = 3
+# two runs at a time, so that three corners at once keep to the cores that signoff is given
+JOBS = 2
 
 # the supply offset of the rejection run points into the range, so every corner stays inside 1.62 to 1.98 V
 OFFSET = 0.1
 
-# the rippled run is the check code's run with the tone added, so that their difference holds the tone's response
-# alone, free of the enable's settling; a tone_ns parameter lengthens both for a convergence run outside CI
 
 
 def oscillating(env, directory, name, code, trim, vsupply=None, ripple=0.0, stop=whole.SETTLED_STOP):
@@ -66,7 +65,7 @@ def tone_rejection(base, rippled):
 
     The enable's settling of vtank is the same in both runs and drops out of
     the difference, so the tone is fitted over the settled window alone,
-    a tenth of its period at 150 ns, with no level or slope of its own.
+    under a tenth of its period, with no level or slope of its own.
     """
     start = max(base["start"], rippled["start"])
     time = rippled["waves"]["time"]
@@ -74,7 +73,7 @@ def tone_rejection(base, rippled):
     tones = {}
     for key in ("vtank", "supply"):
         difference = rippled["waves"][key] - np.interp(time, base["waves"]["time"], base["waves"][key])
-        tones[key] = measure.tone(time, difference, start, stop, TONE, drift=False)
+        tones[key] = measure.tone(time, difference, start, stop, TONE)
     return abs(tones["vtank"]) / abs(tones["supply"])
 
 
@@ -115,7 +114,9 @@ def main():
     print(f"tail: {tail_a_per_v * 1e6:.3f} uA/V of bias supply, filter corner {tail_corner_hz / 1e3:.1f} kHz, "
           f"{share:.3f} of the bias passes it", file=sys.stderr)
 
-    # transistor runs: the two fitted codes, the check code, the moved and the rippled supply, then the paths
+    # transistor runs: the two fitted codes, the check code, the moved and the rippled supply, then the paths;
+    # the rippled run is the check code's run with the tone added, and a tone_ns parameter lengthens both for a
+    # convergence run outside CI
     offset = OFFSET if vsupply < 1.8 + 1e-9 else -OFFSET
     tone_stop = simulate.integer_parameter("tone_ns", default=round(whole.SETTLED_STOP * 1e9)) / 1e9
     if tone_stop < whole.SETTLED_STOP:

@@ -322,3 +322,25 @@ def test_read_vectors_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.read_vectors(tmp_path / "absent.raw", ["out"])
 
+
+
+def test_cycle_swings_read_the_peaks_between_samples():
+    # 18 samples a cycle put the samples up to 1.5% below the peaks
+    time = np.arange(0, 20e-9, 20e-12)
+    signal = np.sin(2 * math.pi * 2.8e9 * time + 0.3)
+    _, swings = measure.cycle_swings(time, signal, 1e-9, 19e-9)
+    assert swings.min() > 1.999 and swings.max() < 2.001
+
+
+def test_tone_from_a_tenth_of_its_period():
+    time = np.arange(0, 120e-9, 10e-12)
+    signal = 5e-5 * np.cos(2 * math.pi * 1e6 * time + 0.7)
+    found = measure.tone(time, signal, 30e-9, 119e-9, 1e6)
+    assert abs(found) == pytest.approx(5e-5, rel=1e-6)
+    assert np.angle(found) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_tone_needs_part_of_a_period():
+    time = np.arange(0, 120e-9, 10e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone(time, np.cos(2 * math.pi * 1e6 * time), 100e-9, 119e-9, 1e6)

@@ -265,7 +265,9 @@ code by code from there until two adjacent codes bracket the band centre;
 on a bank whose frequency falls with every code this is the code that the
 search logic's bit-by-bit search chooses, in three or four runs instead of
 five or six. doc/failures.rst ("CI over its CPU budget") gives the
-convergence runs of these and the other shortened runs.
+convergence runs of these and the other shortened runs; tb/convergence.py,
+run outside CI, reads the run folders of a `signoff run` at the longer
+settings over both windows, and compares two runs row by row.
 
 The model bench (tb/model.py) characterises the Verilog-A model at the corner
 it runs at and prints the three rows that the specification gives the model.
