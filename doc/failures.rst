@@ -462,3 +462,29 @@ CI over its CPU budget
      1 MHz grid over 61 points; every figure at tt and of samples 3, 4 and 9
      under mismatch came out the same to every printed digit (signoff sim of
      the bank bench at tt).
+
+   A clean-clone ``.ci/run`` of commit dfe8bed, with these runs and every
+   configuration side by side on all 8 cores as before, took 37.1 minutes
+   and 258 core-minutes, still over the budget: its runs took about twice
+   the CPU that the same runs took alone (a model transient of 120 ns, 128
+   to 147 s, against 82 to 89 s for 150 ns with only the model bench's own
+   runs beside them). Against
+   the run of 20233b9, tb/convergence.py --compare found every value of
+   every row of every configuration within a tenth of its margin: the
+   largest moves were 0.126 mV of the enable step at tt, code 0 (2.876 to
+   2.750 mV, a tenth of the margin 0.212 mV), 0.9% of the load step's
+   ringing at ss_cold, code 31 (0.72 to 1.62%), 36 mV of the swing at the
+   middle code at ss_cold (1505 to 1469 mVpp), 0.55 dB of the sidebands,
+   0.0063 MHz of pushing under mismatch and 0.0007 V of stress; the crossings'
+   enable step read 4.417 mV in both. The configurations now run one after
+   another, each on half of the cores and at least two, and the model
+   bench runs two transients at a time instead of three. The clean-clone
+   run of commit e7c293c took 58.2 minutes and 237 core-minutes, with every
+   value the same as in the run of dfe8bed; its benches' ngspice runs took
+   65.7 core-minutes in the function bench, 43.8 in the model, 39.3 in
+   pushing, 23.5 in coverage, 16.5 in wake, 14.4 in the load step and 2.0
+   in the reference trim, and the rest (the layout, the drawn cells'
+   checks, the bank, regulator and noise decks, the flow, the tests and the
+   planted faults) about 32. That is still over the 200 core-minutes of
+   the budget, and about 118 minutes on 2 cores against CI's 120: the
+   budget is not met yet.

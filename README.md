@@ -37,7 +37,7 @@ regulator and the tail, and the macro wakes by itself when it falls.
 
 Every figure below is the worst over the corners (tt, ss_cold, ff_hot) and
 the row's codes or samples, as the full `signoff run` of signoff/guitank.toml
-made it in a clean clone of commit eb9f755 by `.ci/run` on 2026-12-22. Every
+made it in a clean clone of commit e7c293c by `.ci/run` on 2026-12-23. Every
 row was met. The source column says what was simulated. "Extracted" is all
 seven cells as transistors, with the mirror, the pair, the bank and the
 buffer extracted from their layouts (capacitance only) and the other three
@@ -51,24 +51,24 @@ operating modes and the start-up sequence.
 
 | Row | Limit | Result | Where | Source | Trim | Bench |
 |---|---|---|---|---|---|---|
-| Pushing, 1.62 to 1.98 V | at most 2 MHz | 0.074 MHz | ff_hot, code 0 | extracted | after | pushing |
-| Pushing, 8 mismatch samples | at most 2 MHz | 0.017 MHz | tt, code 16 | extracted | after | pushing |
+| Pushing, 1.62 to 1.98 V | at most 2 MHz | 0.076 MHz | ff_hot, code 0 | extracted | after | pushing |
+| Pushing, 8 mismatch samples | at most 2 MHz | 0.018 MHz | tt, code 16 | extracted | after | pushing |
 | Coverage, code nearest 2441.75 MHz | 2400 to 2483.5 MHz | 2434.8 to 2443.7 MHz | tt to ff_hot | extracted | after | coverage |
-| Swing at the divider input | at least 400 mVpp | 557 mVpp | ss_cold, code 31 | extracted | after | function |
+| Swing at the divider input | at least 400 mVpp | 553 mVpp | ss_cold, code 31 | extracted | after | function |
 | Enable to 400 mVpp | at most 100 ns | 32.6 ns | ss_cold, code 31 | extracted | after | function |
-| Power, all blocks | at most 15 mW | 7.07 mW | tt, code 0 | extracted | after | function |
+| Power, all blocks | at most 15 mW | 7.09 mW | tt, code 0 | extracted | after | function |
 | Reference current at 27 C | 95 to 105 uA | 99.21 to 100.67 uA | tt, 1.62 V | schematic | after | bias_trim |
 | Reference current, 16 mismatch samples | 95 to 105 uA | 97.88 to 101.81 uA | tt | schematic | after | bias_trim |
 | Smallest bank step | at least 0 fF | 19.6 fF | ff_hot | extracted | before | bank |
 | Smallest bank step, 30 mismatch samples | at least 0 fF | 23.4 fF | tt | extracted | before | bank |
 | Largest voltage on a core device | at most 1.98 V | 1.885 V | ff_hot, code 0 | extracted | after | function |
 | Searched code against 2.44 GHz | at most 10 MHz | 2.67 MHz | ff_hot, code 29 | model | after | model |
-| Sidebands from 10 mV at 1 MHz | at most -30 dBc | -70.4 dBc | ss_cold, code 16 | model | after | model |
-| Sidebands, stretch | at most -40 dBc | -70.4 dBc | ss_cold, code 16 | model | after | model |
-| Model against the transistors at code 16 | at most 1% | 0.211% | ss_cold, code 16 | model, extracted | after | model |
+| Sidebands from 10 mV at 1 MHz | at most -30 dBc | -69.8 dBc | ss_cold, code 16 | model | after | model |
+| Sidebands, stretch | at most -40 dBc | -69.8 dBc | ss_cold, code 16 | model | after | model |
+| Model against the transistors at code 16 | at most 1% | 0.210% | ss_cold, code 16 | model, extracted | after | model |
 | Phase noise at 1 MHz, estimate from .noise (stretch) | at most -110 dBc/Hz | -123.3 dBc/Hz | ff_hot | schematic | before | noise |
 | Middle code at typical | 2400 to 2483.5 MHz | 2434.8 MHz | tt, code 16 | extracted | after | function |
-| Swing at the middle code | at least 400 mVpp | 1505 mVpp | ss_cold, code 16 | extracted | after | function |
+| Swing at the middle code | at least 400 mVpp | 1469 mVpp | ss_cold, code 16 | extracted | after | function |
 | Regulator phase margin, core off and on | at least 45 deg | 57.2 deg | ss_cold | schematic | before | regulator_loop |
 | Regulator gain margin, core off and on | at least 10 dB | 10.97 dB | ss_cold | schematic | before | regulator_loop |
 | Reference start-up after 1.62 V | at most 10 us | 0.75 us | ss_cold, 1 us ramp | schematic | before | bias_startup |
@@ -81,9 +81,9 @@ operating modes and the start-up sequence.
 | Regulator rejection at 1 MHz (plan) | at least 20 dB | 43.9 dB | ff_hot | schematic | before | regulator_psrr |
 | vtank peak at power-up (plan) | at most 1.3 V | 1.203 V | ff_hot | schematic | before | regulator_startup |
 | vtank settled after the bias starts (plan) | at most 2 us | 1.865 us | ss_cold | schematic | before | regulator_startup |
-| Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 0.72% | ss_cold, code 31 | extracted | after | load_step |
+| Ringing after a 100 uA load step on vtank, core running (plan) | at most 23% | 1.62% | ss_cold, code 31 | extracted | after | load_step |
 | Core device voltage with en high through the ramp | at most 1.98 V | 1.886 V | ff_hot, code 0 | extracted | after | function |
-| vtank step at an enable or a disable (plan) | at most 5 mV | 2.88 mV | tt, code 0 | extracted | after | function |
+| vtank step at an enable or a disable (plan) | at most 5 mV | 2.75 mV | tt, code 0 | extracted | after | function |
 | Supply current with pd high, at typical | at most 1 uA | 0.003 uA | tt, code 31 | extracted | after | wake |
 | Supply current with pd high, every corner | at most 5 uA | 0.29 uA | ff_hot, code 31 | extracted | after | wake |
 | pd falling to 400 mVpp, two wakes a run | at most 5 us | 1.97 us | ss_cold, code 31 | extracted | after | wake |
@@ -97,7 +97,8 @@ vtank step at the crossings of the ranges (fast and hot at 1.62 V, and the
 passives against the transistors), and reads at least 56.9 degrees,
 12.2 dB and at most 4.42 mV (ss and -40 C with low passives, code 0) in the
 same run. Each drawn cell's own configuration ends in SIGNOFF PASS, and
-every planted fault is caught. signoff/pending holds no row.
+every planted fault is caught. signoff/pending holds one row, the project's
+own: the CI budget of the verification section is not met yet.
 
 The function bench also prints figures that hold no row. Over every corner
 and code, the filtered tail gate moves by 0.10 to 0.81 mV at the enable
@@ -302,22 +303,28 @@ regulator_phase_margin), one unit of bank bit 3 drawn on the bus of bit 2
 (caught by monotonic, and it moves the model's bank capacitances), and a
 search counter that wraps instead of saturating (caught by logic_bench).
 
-The `.ci/run` of the results above (commit eb9f755, in a clean clone on the 8
-cores of this machine) took 34.7 minutes of wall
-time, against 56 to 68 minutes before and the 30 minutes that CI aims at.
-Three changes cut it: the function and wake benches run the fine 10 ps step
-only from 30 ns before the enable, continuing a coarse run of the power-up
-(its longest run went from 7 to 11 minutes of CPU to 3.2 to 5.3); the settled
-windows of pushing, coverage and the model close 200 ns after the enable
-instead of 300; and the runs that start from an operating point use ngspice's
-KLU solver, about a quarter faster on this circuit (the continued runs cannot
-use it, because KLU takes no .ic on some nodes). The configurations run side
-by side. What remains is the whole-circuit CPU. signoff
-dispatches the runs in the order of the locked rows, so the function bench's
-thirteen runs (with the crossings) and the model bench, whose rippled run
-holds a whole 1 MHz period, start after the pushing and coverage runs, and
-in that run the last function and wake runs ended 33 minutes after the
-first pushing run began.
+CI has 120 minutes on a machine that may have only 2 cores, so `.ci/run`
+is held to 200 core-minutes of CPU (user and system time of every process
+it starts, read by /usr/bin/time in a clean clone with an empty HOME). The
+`.ci/run` of the results above (commit e7c293c on the 8 cores of this
+machine) took 58.2 minutes of wall time and 237 core-minutes of CPU (14044 s
+of user and 167 s of system time), so about 118 minutes on 2 cores: over
+the 200 core-minutes, and close to CI's 120 minutes on 2 cores. The commits
+after e7c293c change only the documents and signoff/pending. A clean-clone
+run of commit 20233b9, the benches before they were shortened, took 51.1
+minutes and 372 core-minutes,
+and one of commit dfe8bed, with the shortened benches but every
+configuration side by side on all 8 cores, took 37.1 minutes and 258
+core-minutes. On this machine a run takes 1.4 to 2 times the CPU when every
+core is busy, for about 1.4 times the throughput of half of them, so the
+configurations now run one after another on half of the cores (at least
+two), which cost 21 minutes of wall time for 21 core-minutes; the 30
+minutes that CI aims at on 8 cores are not met either. The same run of one
+ngspice deck took 7.3 s of CPU at one hour of the day and 9 to 20 s at
+others on this machine, so these totals move with the machine's load.
+doc/failures.rst ("CI over its CPU budget") lists the shortened runs, the
+convergence run behind each, and the CPU of each bench; the longest single
+run took 373 s of CPU (a function run at the crossings).
 
 ## Layout of the repository
 
