@@ -3,15 +3,8 @@
 BITS = 5
 
 
-def search(measure, target):
-    """Set the code bits from the MSB, then keep the nearer of the neighbours.
-
-    measure(code) returns the frequency at a code; code 0 is the highest
-    frequency.  A bit is kept while the frequency is still above target.
-    Returns the chosen code and every frequency measured, by code.
-    """
-    if not target > 0:
-        raise ValueError("target must be positive")
+def _memoised(measure):
+    """measure(code) run once a code, and the frequencies seen so far, by code."""
     seen = {}
 
     def at(code):
@@ -21,6 +14,20 @@ def search(measure, target):
                 raise ValueError(f"no frequency at code {code}")
             seen[code] = value
         return seen[code]
+
+    return at, seen
+
+
+def search(measure, target):
+    """Set the code bits from the MSB, then keep the nearer of the neighbours.
+
+    measure(code) returns the frequency at a code; code 0 is the highest
+    frequency.  A bit is kept while the frequency is still above target.
+    Returns the chosen code and every frequency measured, by code.
+    """
+    if not target > 0:
+        raise ValueError("target must be positive")
+    at, seen = _memoised(measure)
 
     code = 0
     for bit in reversed(range(BITS)):
@@ -50,15 +57,7 @@ def nearest(measure, target, start=16, probe=8):
     if not target > 0:
         raise ValueError("target must be positive")
     top = 2**BITS - 1
-    seen = {}
-
-    def at(code):
-        if code not in seen:
-            value = measure(code)
-            if not value > 0:
-                raise ValueError(f"no frequency at code {code}")
-            seen[code] = value
-        return seen[code]
+    at, seen = _memoised(measure)
 
     # code 0 is the highest frequency, so a frequency below target points to lower codes
     other = start - probe if at(start) < target else start + probe
