@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from guitank import merge
+
 ROOT = Path(__file__).resolve().parent.parent
 
 SPICEINIT = """set num_threads=1
@@ -60,16 +62,31 @@ def total_cpu():
 
 
 def environment():
-    """Corner settings that signoff passes to a command bench."""
+    """Corner settings that signoff passes to a command bench.
+
+    The netlist is signoff's, with identical parallel transistors merged
+    where the run has no mismatch (guitank/merge.py); a mismatch sample
+    simulates every transistor as drawn.
+    """
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
              "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by signoff, missing " + ", ".join(missing))
+    header, directory = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_DIR"])
+    try:
+        netlist, counts = merge.netlist_for_run(header, Path(os.environ["SIGNOFF_NETLIST"]), directory)
+    except merge.MergeError as error:
+        raise SimulationError(f"netlist: {error}") from error
+    if counts:
+        print(f"netlist: {counts[0]} transistors simulated as {counts[1]} instances, identical parallel copies "
+              f"merged (no mismatch in this run)", file=sys.stderr)
+    else:
+        print("netlist: mismatch on, every transistor simulated as drawn", file=sys.stderr)
     return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "directory": Path(os.environ["SIGNOFF_DIR"]),
+        "header": header,
+        "netlist": netlist,
+        "directory": directory,
         "corner": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
