@@ -485,6 +485,38 @@ CI over its CPU budget
    pushing, 23.5 in coverage, 16.5 in wake, 14.4 in the load step and 2.0
    in the reference trim, and the rest (the layout, the drawn cells'
    checks, the bank, regulator and noise decks, the flow, the tests and the
-   planted faults) about 32. That is still over the 200 core-minutes of
-   the budget, and about 118 minutes on 2 cores against CI's 120: the
-   budget is not met yet.
+   planted faults) about 32. That was still over the 200 core-minutes of
+   the budget, and about 118 minutes on 2 cores against CI's 120.
+
+   The cause was the netlist more than the benches. ngspice's rusage of a
+   50 ns function run at tt put 70% of its time in loading the matrix, at
+   2.3 Newton iterations a point, and the whole circuit held 591 kit
+   transistors: the extraction keeps each finger as a device of its own
+   (the pair's 40 steering fingers on each side, the bank's 62 switch
+   fingers) and the bias holds each mirror unit as a switch and a long
+   device in series. Without mismatch, copies on the same nets carry the
+   same current, so the command benches now merge them (guitank/merge.py):
+   identical transistors in parallel become one instance with m, with
+   their junction areas and perimeters averaged (BSIM4's junction terms are
+   linear in both while no perimeter is shorter than the gate edge, and a
+   group whose geometry differs is merged only then), transistors with all
+   four terminals on one net are dropped, and repeated two-transistor
+   chains through a private net become one chain with m. The 591
+   transistors become 164 instances; the same 50 ns run took 5.6 s of CPU
+   against 24.8 s, its waveforms within 18 uV of the drains' 1.5 V, and
+   tests/test_merge.py runs a cell of fingers and chains beside its merged
+   copy in ngspice, which draw the same current to 2e-8. A mismatch sample
+   keeps the netlist as drawn, because copies made with m would share one
+   mismatch draw, so the eight pushing samples, the reference trim's and
+   the bank's samples run at the old cost. The clean-clone run of commit
+   cb9b520 took 19.5 minutes and 70.7 core-minutes, every configuration
+   ending in SIGNOFF PASS, and tb/convergence.py --compare against the run
+   of e7c293c found every value of every row unchanged within a tenth of
+   its margin: the largest moves were 0.10 points of the load step's ringing at
+   ss_cold, code 0 (1.43 to 1.53%), 0.039 uA of the reference current at
+   ss_cold, 1.62 V, which is within the operating point's own tolerance,
+   0.008 MHz of the trim error and 0.005 mV of the steering gate in a
+   wake. Its ngspice runs took 17.8 core-minutes in pushing (13.6 in the
+   mismatch samples), 7.6 in the function bench and 3.9 at the crossings,
+   7.3 in the model, 3.9 in coverage, 3.1 in wake and 2.5 in the load step,
+   and the longest single run 75 s.

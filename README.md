@@ -37,7 +37,7 @@ regulator and the tail, and the macro wakes by itself when it falls.
 
 Every figure below is the worst over the corners (tt, ss_cold, ff_hot) and
 the row's codes or samples, as the full `signoff run` of signoff/guitank.toml
-made it in a clean clone of commit e7c293c by `.ci/run` on 2026-12-23. Every
+made it in a clean clone of commit cb9b520 by `.ci/run` on 2026-12-23. Every
 row was met. The source column says what was simulated. "Extracted" is all
 seven cells as transistors, with the mirror, the pair, the bank and the
 buffer extracted from their layouts (capacitance only) and the other three
@@ -97,8 +97,7 @@ vtank step at the crossings of the ranges (fast and hot at 1.62 V, and the
 passives against the transistors), and reads at least 56.9 degrees,
 12.2 dB and at most 4.42 mV (ss and -40 C with low passives, code 0) in the
 same run. Each drawn cell's own configuration ends in SIGNOFF PASS, and
-every planted fault is caught. signoff/pending holds one row, the project's
-own: the CI budget of the verification section is not met yet.
+every planted fault is caught. signoff/pending is empty.
 
 The function bench also prints figures that hold no row. Over every corner
 and code, the filtered tail gate moves by 0.10 to 0.81 mV at the enable
@@ -184,7 +183,7 @@ Python packages of requirements.txt, builds the layout, simulates the whole
 circuit at typical (code 16) from power-up and prints its figures, which
 takes several minutes. `make check` installs the packages, compiles the
 Python, builds the layout, runs the tests (pytest) and runs `signoff run` on
-every configuration in signoff/, side by side. `.ci/run` installs what these
+every configuration in signoff/, one after another. `.ci/run` installs what these
 need and calls `make check`. `make sweeps` runs the longer sweeps that stay
 outside CI and writes doc/sweeps.rst, and `make sweeps SWEEP=pushing_curve`
 runs one section again and keeps the others as recorded. `make plots` draws
@@ -306,25 +305,28 @@ search counter that wraps instead of saturating (caught by logic_bench).
 CI has 120 minutes on a machine that may have only 2 cores, so `.ci/run`
 is held to 200 core-minutes of CPU (user and system time of every process
 it starts, read by /usr/bin/time in a clean clone with an empty HOME). The
-`.ci/run` of the results above (commit e7c293c on the 8 cores of this
-machine) took 58.2 minutes of wall time and 237 core-minutes of CPU (14044 s
-of user and 167 s of system time), so about 118 minutes on 2 cores: over
-the 200 core-minutes, and close to CI's 120 minutes on 2 cores. The commits
-after e7c293c change only the documents and signoff/pending. A clean-clone
-run of commit 20233b9, the benches before they were shortened, took 51.1
-minutes and 372 core-minutes,
-and one of commit dfe8bed, with the shortened benches but every
-configuration side by side on all 8 cores, took 37.1 minutes and 258
-core-minutes. On this machine a run takes 1.4 to 2 times the CPU when every
-core is busy, for about 1.4 times the throughput of half of them, so the
-configurations now run one after another on half of the cores (at least
-two), which cost 21 minutes of wall time for 21 core-minutes; the 30
-minutes that CI aims at on 8 cores are not met either. The same run of one
-ngspice deck took 7.3 s of CPU at one hour of the day and 9 to 20 s at
-others on this machine, so these totals move with the machine's load.
-doc/failures.rst ("CI over its CPU budget") lists the shortened runs, the
-convergence run behind each, and the CPU of each bench; the longest single
-run took 373 s of CPU (a function run at the crossings).
+`.ci/run` of the results above (commit cb9b520 on the 8 cores of this
+machine) took 19.5 minutes of wall time and 70.7 core-minutes of CPU
+(4134 s of user and 110 s of system time), so on 2 cores between 35
+minutes (both cores busy throughout) and 71 minutes (nothing side by side),
+within CI's 120, and under the 30 minutes that CI aims at on 8 cores. The largest shares were pushing (17.8
+core-minutes, 13.6 of them in the eight mismatch samples), the function
+bench (7.6, and 3.9 at the crossings), the model (7.3), coverage (3.9),
+wake (3.1) and the load step (2.5), and the longest single run took 75 s.
+The command benches merge identical transistors in parallel into one
+instance with m wherever a run has no mismatch (guitank/merge.py): the
+extracted cells hold each finger as a device of its own, and the whole
+circuit's 591 transistors become 164 instances, which made a whole-circuit
+run about 4.5 times faster, with every figure within a tenth of its margin
+of the run before and most of them the same to every printed digit. A mismatch sample
+simulates every transistor as drawn, because copies made with m share one
+mismatch draw. doc/failures.rst ("CI over its CPU budget") gives the
+earlier runs (372, 258 and 237 core-minutes), the shortened runs with the
+convergence run behind each, and the comparison of every row of the
+merged run with the last run without merging. The same ngspice deck took
+7.3 s of CPU at one hour of the day and 9 to 20 s at others on this
+machine, and more with every core busy, so these totals move with the
+machine's load.
 
 ## Layout of the repository
 
@@ -333,7 +335,7 @@ run took 373 s of CPU (a function run at the crossings).
 | cir | one cell a file, the transformer model, the top level, estimated wire loads |
 | layout | Magic Tcl of the mirror, the pair, the bank and the buffer, and the plot script |
 | tb | ngspice decks, the whole-circuit fixture, the command benches and the logic testbench |
-| guitank | Python: tank equations, trim procedure, measurements, search, model characterisation and runs |
+| guitank | Python: tank equations, trim procedure, measurements, search, model characterisation, runs and the merging of parallel transistors |
 | model | Verilog-A model, compiled by OpenVAF |
 | rtl, flow | bank search logic, and the script that takes it through the OpenROAD flow |
 | signoff | the sign-off configuration, the copied limits and the pending list |
