@@ -90,7 +90,8 @@ class Transistor:
         geometry = " ".join(f"{key}={self.geometry[key]:.9g}" for key in GEOMETRY)
         rest = " ".join(f"{key}={value}" for key, value in self.parameters)
         multiple = f" m={self.m:.9g}" if self.m != 1 else ""
-        return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} {geometry} {rest}{multiple}"
+        nets = f"{self.drain} {self.gate} {self.source} {self.bulk}"
+        return f"{self.name} {nets} {self.model} {geometry} {rest}{multiple}"
 
 
 def _strip(line):
@@ -150,9 +151,9 @@ def _merge_series(transistors, ports, others):
             continue
         for node in (transistor.drain, transistor.source):
             touched[node].append(transistor)
-    # a shorted transistor's net is not private either
-    controls = {node for transistor in transistors
-                for node in (transistor.gate, transistor.bulk) + ((transistor.drain,) if transistor.drain == transistor.source else ())}
+    # a net that drives a gate or a bulk, or that a shorted transistor sits on, is not private
+    controls = {node for transistor in transistors for node in (transistor.gate, transistor.bulk)}
+    controls |= {transistor.drain for transistor in transistors if transistor.drain == transistor.source}
     chains = []
     for node, members in touched.items():
         if node in ports or node in GROUND or node in others or node in controls or len(members) != 2:
@@ -197,8 +198,7 @@ def merge(text):
         tokens = _strip(line).split()
         head = tokens[0].lower() if tokens else ""
         if head == ".subckt":
-            body = {"ports": {token.lower() for token in tokens[2:] if "=" not in token},
-                    "lines": [], "transistors": []}
+            body = {"ports": {token.lower() for token in tokens[2:] if "=" not in token}, "lines": []}
             out.append(line)
             continue
         if body is None:
