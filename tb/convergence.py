@@ -9,9 +9,9 @@ same step is the first part of the longer one, so each figure is read twice
 from the same waveforms: over the longer window that the run holds and over
 the shorter one that the benches now use (for the load step, 300 ns after
 the step against 400 ns, with the step where the run has it).  The moved
-disable of the function bench is not a truncation; its first window and its second enable
-are read apart here, and the whole run is compared row by row with the next
-clean-clone run.  With --compare, every value of every row in the
+disable of the function bench is not a truncation; its first window and its
+second enable are read apart here, and the whole run is compared row by row
+with the next clean-clone run.  With --compare, every value of every row in the
 spec/values.csv of each configuration under OLD is set against the same
 row and place under NEW, and each change against a tenth of the old value's
 margin to the row's limits.  Nothing here runs in CI; doc/failures.rst

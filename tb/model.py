@@ -23,7 +23,6 @@ JOBS = 2
 OFFSET = 0.1
 
 
-
 def oscillating(env, directory, name, code, trim, vsupply=None, ripple=0.0, stop=whole.SETTLED_STOP):
     """Whole circuit from its operating point, measured over its settled window."""
     vsupply = env["vdd"] if vsupply is None else vsupply
